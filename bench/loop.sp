@@ -1,0 +1,47 @@
+CHARM error-amplifier loop gain, broken at the amplifier output
+* The loop is opened between charm_ea and the mirror gates in charm_core with
+* a series voltage probe and a shunt current probe (Middlebrook's method),
+* so both sides keep their own loading.
+.include ../ip/charm.spice
+
+vdd vdd_src 0 {vdd}
+rdd vdd_src vdd 1
+vena ena_src 0 {vdd}
+rena ena_src ena 1k
+venb enb_src 0 0
+renb enb_src enb 1k
+vsel1 sel1 0 {vdd}
+
+xbias vdd 0 ena enb vbp vbn charm_bias
+xea vdd 0 ena enb y x ea_out vbp vbn charm_ea
+vprobe ea_out gate dc 0 ac 1
+iprobe 0 gate dc 0 ac 0
+xcore vdd 0 ena enb gate vbp vbn x y iout okh charm_core
+xout vdd 0 ena enb iout sel1 0 vref charm_out
+cload vref 0 10p
+
+.nodeset v(x)=0.65 v(y)=0.65 v(gate)={vdd-1.4} v(xcore.vm)=1.0
+
+.control
+set num_threads=1
+op
+print v(x) v(y) v(gate) v(okh) v(vref)
+ac dec 20 1 100meg
+alter vprobe ac=0
+alter iprobe ac=1
+ac dec 20 1 100meg
+let voltage_gain = -ac1.v(ea_out)/ac1.v(gate)
+let current_gain = -ac2.i(vprobe)/(ac2.i(vprobe)+1)
+let loop_gain = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
+let loop_db = db(loop_gain)
+let loop_phase = cph(loop_gain)*180/pi
+meas ac dc_gain_db find loop_db at=1
+meas ac ugf_hz when loop_db=0 cross=1
+meas ac phase_at_ugf find loop_phase when loop_db=0 cross=1
+let pm = 180 + phase_at_ugf
+echo "loop_gain_db = $&dc_gain_db"
+let ugf_khz = ugf_hz/1e3
+echo "ugf_khz = $&ugf_khz"
+echo "pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement code and model for the CHARM bandgap reference."""

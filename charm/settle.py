@@ -1,0 +1,130 @@
+"""Wake-up and start-up figures from the enable and ramp transients."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from charm.waveform import WaveformError, column, read_table, read_values, value
+
+SETTINGS = {"0p4": 0.4, "0p8": 0.8, "1p2": 1.2}
+
+# A start whose OK output misbehaves is scored as a total failure.
+FAILED_START_PCT = 100.0
+
+
+class NotSettled(WaveformError):
+    """The waveform ends outside its band."""
+
+
+def crossings(times, values, threshold):
+    """Times of upward and downward crossings of threshold, interpolated."""
+    rises, falls = [], []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < threshold) == (after < threshold):
+            continue
+        t0, t1 = times[index - 1], times[index]
+        moment = t0 + (t1 - t0) * (threshold - before) / (after - before)
+        (rises if after >= threshold else falls).append(moment)
+    return rises, falls
+
+
+def settle_time(times, values, final, tolerance, start):
+    """Time after start at which values enter final +- tolerance*|final| for good."""
+    if len(times) != len(values) or not times:
+        raise WaveformError("times and values differ in length or are empty")
+    band = tolerance * abs(final)
+    if abs(values[-1] - final) > band:
+        raise NotSettled(f"ends at {values[-1]:.6g}, outside {final:.6g} +- {band:.3g}")
+    entered = start
+    for index in range(len(values) - 1, 0, -1):
+        if abs(values[index - 1] - final) > band:
+            entered = times[index]
+            break
+    return max(entered - start, 0.0)
+
+
+def error_pct(value, reference):
+    if reference == 0:
+        raise WaveformError("reference value is zero")
+    return (value / reference - 1.0) * 100.0
+
+
+def ok_problem(times, ok, threshold, settled_at):
+    """Why OK fails its start-up rule, or None: one rise, no fall, high at the end."""
+    rises, falls = crossings(times, ok, threshold)
+    if ok[-1] < threshold:
+        return "OK is low at the end"
+    if falls:
+        return f"OK fell {len(falls)} time(s), first at {falls[0] * 1e6:.2f} us"
+    if len(rises) != 1:
+        return f"OK rose {len(rises)} times"
+    if settled_at is not None and rises[0] > settled_at:
+        return "OK rose after the end of the window"
+    return None
+
+
+def wake_figures(wave_path, reference_path, nominal, from_enable):
+    wave = read_table(wave_path)
+    times = column(wave, "time", wave_path)
+    vref = column(wave, "vref", wave_path)
+    enable = column(wave, "en", wave_path)
+    ok = column(wave, "ok", wave_path)
+    vref_op = value(read_values(reference_path), "vref", reference_path)
+
+    logic_high = max(enable)
+    if logic_high <= 0:
+        raise WaveformError(f"{wave_path}: EN never rises")
+    if from_enable:
+        rises, _ = crossings(times, enable, logic_high / 2)
+        if not rises:
+            raise WaveformError(f"{wave_path}: no EN edge")
+        start = rises[0]
+    else:
+        start = times[0]
+
+    figures = {"vref_error_pct": error_pct(vref[-1], nominal)}
+    start_error = abs(error_pct(vref[-1], vref_op))
+    notes = []
+    try:
+        figures["settle_us"] = settle_time(times, vref, vref[-1], 0.01, start) * 1e6
+    except NotSettled as problem:
+        notes.append(f"VREF still moving: {problem}")
+    problem = ok_problem(times, ok, logic_high / 2, times[-1])
+    if problem:
+        notes.append(problem)
+        start_error = FAILED_START_PCT
+    figures["start_error_pct"] = start_error
+    return figures, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["enable", "ramp"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir)
+    status = 0
+    for tag, nominal in SETTINGS.items():
+        try:
+            figures, notes = wake_figures(folder / f"wave_{tag}.txt", folder / f"ref_{tag}.txt",
+                                          nominal, args.bench == "enable")
+        except WaveformError as problem:
+            print(f"error: setting {nominal} V: {problem}", file=sys.stderr)
+            status = 1
+            continue
+        for note in notes:
+            print(f"note: setting {nominal} V: {note}")
+        names = ["vref_error_pct", "start_error_pct", "settle_us"]
+        if args.bench == "ramp":
+            names = ["start_error_pct"]
+        for name in names:
+            if name in figures:
+                print(f"{name} = {figures[name]:.4f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,9 @@
+* CHARM bandgap reference macro, top level
+.subckt charm VDD VSS VDDL EN SEL1 SEL0 VREF OK
+xlvlup VDDL VDD VSS EN ENA ENB charm_lvlup
+xbias VDD VSS ENA ENB VBP VBN charm_bias
+xea VDD VSS ENA ENB Y X GATE VBP VBN charm_ea
+xcore VDD VSS ENA ENB GATE VBP VBN X Y IOUT OKH charm_core
+xout VDD VSS ENA ENB IOUT SEL1 SEL0 VREF charm_out
+xlvldn VDD VDDL VSS OKH ENA OK charm_lvldn
+.ends charm
