@@ -26,24 +26,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vref ok en xdut.xcore.vm xdut.xcore.vcmp xdut.x xdut.okh
-foreach setting 0p4 0p8 1p2
-  if $setting eq 0p4
-    alter vsel1 dc=0
-    alter vsel0 dc=0
+save vref ok en xdut.xcore.vm xdut.xcore.vcmp xdut.x xdut.okh @m.xdut.xcore.xij.msky130_fd_pr__pfet_g5v0d10v5[id]
+foreach code 0 1 2
+  let sel1_level = vdd_level*floor($code/2)
+  let sel0_level = vdd_level*($code - 2*floor($code/2))
+  alter vsel1 dc=$&sel1_level
+  alter vsel0 dc=$&sel0_level
+
+  * tags start with a letter, because ngspice reads 0p4 as a number
+  if $code = 0
+    set setting=v0p4
   end
-  if $setting eq 0p8
-    alter vsel1 dc=0
-    alter vsel0 dc=$&vdd_level
+  if $code = 1
+    set setting=v0p8
   end
-  if $setting eq 1p2
-    alter vsel1 dc=$&vdd_level
-    alter vsel0 dc=0
+  if $code = 2
+    set setting=v1p2
   end
+
   op
   print vref xdut.okh > ref_{$setting}.txt
   tran 20n 102u
-  wrdata wave_{$setting}.txt vref ok en xdut.xcore.vm xdut.xcore.vcmp xdut.x
+  let injector = @m.xdut.xcore.xij.msky130_fd_pr__pfet_g5v0d10v5[id]
+  wrdata wave_{$setting}.txt vref ok en xdut.xcore.vm xdut.xcore.vcmp xdut.x injector
 end
 .endc
 .end

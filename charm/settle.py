@@ -7,7 +7,7 @@ from pathlib import Path
 
 from charm.waveform import WaveformError, column, read_table, read_values, value
 
-SETTINGS = {"0p4": 0.4, "0p8": 0.8, "1p2": 1.2}
+SETTINGS = {"v0p4": 0.4, "v0p8": 0.8, "v1p2": 1.2}
 
 # A start whose OK output misbehaves is scored as a total failure.
 FAILED_START_PCT = 100.0

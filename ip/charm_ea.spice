@@ -202,7 +202,7 @@ xvcptop vcp vcp vcp_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.6
 xvcpbot vcp_mid vcp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; headroom for the load
 
 * compensation to VDD
-xcc GATE VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc GATE VDD sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
 * power-down
 xpdgate GATE ENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; turns the core mirror off
