@@ -12,6 +12,9 @@ SETTINGS = {"v0p4": 0.4, "v0p8": 0.8, "v1p2": 1.2}
 # A start whose OK output misbehaves is scored as a total failure.
 FAILED_START_PCT = 100.0
 
+# lowest VDD of the operating range
+MIN_SUPPLY_V = 2.7
+
 
 class NotSettled(WaveformError):
     """The waveform ends outside its band."""
@@ -51,21 +54,45 @@ def error_pct(value, reference):
     return (value / reference - 1.0) * 100.0
 
 
-def ok_problem(times, ok, threshold, settled_at):
-    """Why OK fails its start-up rule, or None: one rise, no fall, high at the end."""
+def ok_problem(times, ok, threshold, judged_from=None):
+    """Why OK fails its start-up rule, or None.
+
+    From judged_from on, OK may rise once and must never fall, and it must be high
+    at the end. OK that is already high at judged_from counts as its one rise.
+    """
+    if judged_from is None:
+        judged_from = times[0]
+    kept = [index for index, moment in enumerate(times) if moment >= judged_from]
+    if not kept:
+        raise WaveformError(f"the waveform ends before {judged_from * 1e6:.2f} us")
+    times = [times[index] for index in kept]
+    ok = [ok[index] for index in kept]
     rises, falls = crossings(times, ok, threshold)
     if ok[-1] < threshold:
         return "OK is low at the end"
     if falls:
         return f"OK fell {len(falls)} time(s), first at {falls[0] * 1e6:.2f} us"
-    if len(rises) != 1:
+    already_high = kept[0] > 0 and ok[0] >= threshold
+    expected = 0 if already_high else 1
+    if len(rises) != expected:
         return f"OK rose {len(rises)} times"
-    if settled_at is not None and rises[0] > settled_at:
-        return "OK rose after the end of the window"
     return None
 
 
+def supply_reached(times, supply, level):
+    """First time the supply reaches level."""
+    rises, _ = crossings(times, supply, level)
+    if supply[0] >= level:
+        return times[0]
+    if not rises:
+        raise WaveformError(f"the supply never reaches {level:g} V")
+    return rises[0]
+
+
 def wake_figures(wave_path, reference_path, nominal, from_enable):
+    """Figures of one setting. From enable, time runs from the EN edge. Under a
+    supply ramp, OK is judged only once VDD is in its operating range, because
+    below it the comparator cannot report either state."""
     wave = read_table(wave_path)
     times = column(wave, "time", wave_path)
     vref = column(wave, "vref", wave_path)
@@ -81,17 +108,19 @@ def wake_figures(wave_path, reference_path, nominal, from_enable):
         if not rises:
             raise WaveformError(f"{wave_path}: no EN edge")
         start = rises[0]
+        judged_from = None
     else:
         start = times[0]
+        judged_from = supply_reached(times, column(wave, "vdd", wave_path), MIN_SUPPLY_V)
 
     figures = {"vref_error_pct": error_pct(vref[-1], nominal)}
     start_error = abs(error_pct(vref[-1], vref_op))
     notes = []
     try:
-        figures["settle_us"] = settle_time(times, vref, vref[-1], 0.01, start) * 1e6
+        figures["settle_us"] = settle_time(times, vref, vref_op, 0.01, start) * 1e6
     except NotSettled as problem:
         notes.append(f"VREF still moving: {problem}")
-    problem = ok_problem(times, ok, logic_high / 2, times[-1])
+    problem = ok_problem(times, ok, logic_high / 2, judged_from)
     if problem:
         notes.append(problem)
         start_error = FAILED_START_PCT

@@ -1,0 +1,69 @@
+CHARM supply current, enabled and powered down, 1.2 V setting
+.include ../ip/charm.spice
+
+* supplies and straps
+vdd vdd_src 0 {vdd}
+rdd vdd_src vdd 1
+vddl vddl 0 {vddl}
+rsel1 vdd sel1 1k
+rsel0 0 sel0 1k
+
+* EN released from power-down at en_release; the power-down run moves it past the end
+.param en_release=2u
+ven en_src 0 pwl(0 0 {en_release} 0 {en_release+10n} {vddl})
+ren en_src en 1k
+
+xdut vdd 0 vddl en sel1 sel0 vref ok charm
+cload vref 0 10p
+cok ok 0 50f
+
+.csparam vddl_level={vddl}
+
+.control
+set num_threads=1
+save vdd#branch vddl#branch vref ok
+
+* enabled
+tran 10n 100u
+let vref_end = 0
+let ok_low = 0
+meas tran vref_end avg v(vref) from=80u to=100u
+meas tran ok_low min v(ok) from=80u to=100u
+let idd_run = -999
+meas tran idd_run avg vdd#branch from=80u to=100u
+let idd_ua = 9999
+if vref_end gt 1.1 & vref_end lt 1.3 & ok_low gt 0.9*vddl_level
+  let idd_ua = -1e6*idd_run
+else
+  echo "current: not in the normal state from 80 to 100 us, VREF $&vref_end V, least OK $&ok_low V"
+end
+echo "idd_ua = $&idd_ua"
+
+* powered down
+* The save list must be given again after reset, because reset clears it.
+alterparam en_release=1
+reset
+save vdd#branch vddl#branch vref en @m.xdut.xcore.xij.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 10n 20u
+let injector = abs(@m.xdut.xcore.xij.msky130_fd_pr__pfet_g5v0d10v5[id])
+let supply = vdd#branch + vddl#branch
+let en_high = 9
+let vref_pd = 9
+meas tran en_high max v(en) from=0 to=20u
+meas tran vref_pd max v(vref) from=10u to=20u
+let ipd_run = -999
+let injector_run = -999
+meas tran ipd_run avg supply from=10u to=20u
+meas tran injector_run avg injector from=10u to=20u
+let ipd_ua = 9999
+let injector_pd_na = 9999
+if en_high lt 0.1 & vref_pd lt 0.1 & length(injector) gt 100
+  let ipd_ua = -1e6*ipd_run
+  let injector_pd_na = 1e9*injector_run
+else
+  echo "current: not powered down, highest EN $&en_high V, highest VREF $&vref_pd V"
+end
+echo "ipd_ua = $&ipd_ua"
+echo "injector_pd_na = $&injector_pd_na"
+.endc
+.end

@@ -1,0 +1,72 @@
+"""Temperature coefficient of VREF by the box method, from the dc temp sweep."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from charm.waveform import WaveformError, column, interpolate, read_table
+
+LOWEST_C = -40.0
+HIGHEST_C = 125.0
+ROOM_C = 27.0
+END_TOLERANCE_C = 0.5
+
+
+def box_figures(temperatures, vref):
+    """Box TC in ppm/C, with VREF at 27 C and its extremes, of a sweep that rises in temperature."""
+    if len(temperatures) != len(vref):
+        raise WaveformError("temperature and VREF columns differ in length")
+    if len(temperatures) < 3:
+        raise WaveformError(f"{len(temperatures)} point(s), need at least 3")
+    for before, after in zip(temperatures, temperatures[1:]):
+        if after <= before:
+            raise WaveformError(f"temperature does not rise from {before:g} to {after:g} C")
+
+    lowest, highest = temperatures[0], temperatures[-1]
+    if not lowest <= ROOM_C <= highest:
+        raise WaveformError(f"sweep from {lowest:g} to {highest:g} C does not cover {ROOM_C:g} C")
+    if abs(lowest - LOWEST_C) > END_TOLERANCE_C or abs(highest - HIGHEST_C) > END_TOLERANCE_C:
+        raise WaveformError(f"sweep runs from {lowest:g} to {highest:g} C, "
+                            f"not from {LOWEST_C:g} to {HIGHEST_C:g} C")
+
+    room = interpolate(temperatures, vref, ROOM_C)
+    if room <= 0:
+        raise WaveformError(f"VREF at {ROOM_C:g} C is {room:g} V")
+    spread = max(vref) - min(vref)
+    return {
+        "tc_ppm": spread / (room * (highest - lowest)) * 1e6,
+        "vref_27c_v": room,
+        "vref_min_v": min(vref),
+        "vref_max_v": max(vref),
+    }
+
+
+def tc_figures(path):
+    table = read_table(path)
+    temperatures = column(table, "temp-sweep", path)
+    vref = column(table, "vref", path)
+    try:
+        return box_figures(temperatures, vref)
+    except WaveformError as problem:
+        raise WaveformError(f"{path}: {problem}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+
+    try:
+        figures = tc_figures(Path(args.dir) / "tc.txt")
+    except WaveformError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    print(f"tc_ppm = {figures['tc_ppm']:.4f}")
+    for name in ["vref_27c_v", "vref_min_v", "vref_max_v"]:
+        print(f"{name} = {figures[name]:.7f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

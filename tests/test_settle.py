@@ -1,0 +1,190 @@
+import math
+import shutil
+
+import pytest
+
+from charm import settle
+from charm.settle import NotSettled, crossings, error_pct, ok_problem, settle_time, wake_figures
+from charm.waveform import WaveformError
+from wrdata import CASES, figure_lines
+
+WAKE = CASES / "wake"
+RAMP = CASES / "ramp"
+
+
+def test_crossings():
+    rises, falls = crossings([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 0.0, 2.0], 0.5)
+    assert rises == pytest.approx([0.25, 2.25])
+    assert falls == pytest.approx([1.75])
+
+
+def test_crossings_none():
+    assert crossings([0.0, 1.0, 2.0], [1.0, 2.0, 1.5], 0.5) == ([], [])
+
+
+def test_settle_time_rising_exponential():
+    tau, step = 1e-6, 1e-9
+    times = [index * step for index in range(10001)]
+    values = [0.8 * (1 - math.exp(-t / tau)) for t in times]
+    # The first sample inside the band is returned, so allow one step late
+    expected = tau * math.log(100)
+    assert settle_time(times, values, 0.8, 0.01, 0.0) == pytest.approx(expected + step / 2,
+                                                                     abs=step / 2)
+    assert settle_time(times, values, 0.8, 0.01, 1e-6) == pytest.approx(expected - 1e-6 + step / 2,
+                                                                      abs=step / 2)
+
+
+def test_settle_time_falling_exponential():
+    tau, step = 2e-6, 1e-9
+    times = [index * step for index in range(20001)]
+    values = [1.2 * (1 + 0.5 * math.exp(-t / tau)) for t in times]
+    expected = tau * math.log(50)
+    assert settle_time(times, values, 1.2, 0.01, 0.0) == pytest.approx(expected + step / 2,
+                                                                     abs=step / 2)
+
+
+def test_settle_time_reentry():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.0, 1.2, 1.0, 1.0, 1.0]
+    assert settle_time(times, values, 1.0, 0.01, 0.5) == 2.5
+
+
+def test_settle_time_before_start():
+    assert settle_time([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 1.0, 0.01, 1.5) == 0.0
+
+
+def test_settle_time_not_settled():
+    with pytest.raises(NotSettled, match="ends at 0.9"):
+        settle_time([0.0, 1.0, 2.0], [0.0, 1.0, 0.9], 1.0, 0.01, 0.0)
+
+
+def test_error_pct():
+    assert error_pct(0.402, 0.4) == pytest.approx(0.5)
+    assert error_pct(0.398, 0.4) == pytest.approx(-0.5)
+    with pytest.raises(WaveformError):
+        error_pct(0.4, 0.0)
+
+
+TIMES = [step * 1e-6 for step in range(6)]
+
+
+def test_ok_clean_start():
+    assert ok_problem(TIMES, [0.0, 0.0, 1.8, 1.8, 1.8, 1.8], 0.9) is None
+
+
+def test_ok_falls():
+    ok = [1.8, 1.8, 1.8, 0.0, 1.8, 1.8]
+    assert ok_problem(TIMES, ok, 0.9) == "OK fell 1 time(s), first at 2.50 us"
+
+
+def test_ok_rises_twice():
+    ok = [0.0, 1.8, 0.0, 0.0, 1.8, 1.8]
+    problem = ok_problem(TIMES, ok, 0.9)
+    assert problem == "OK fell 1 time(s), first at 1.50 us"
+
+
+def test_ok_stays_low():
+    assert ok_problem(TIMES, [0.0] * 6, 0.9) == "OK is low at the end"
+
+
+def test_ok_falls_for_good():
+    ok = [0.0, 1.8, 1.8, 0.0, 0.0, 0.0]
+    assert ok_problem(TIMES, ok, 0.9) == "OK is low at the end"
+
+
+def test_ok_high_throughout():
+    assert ok_problem(TIMES, [1.8] * 6, 0.9) == "OK rose 0 times"
+
+
+def test_wake_figures_enable():
+    figures, notes = wake_figures(WAKE / "wave_v0p4.txt", WAKE / "ref_v0p4.txt", 0.4, True)
+    assert figures == pytest.approx({"vref_error_pct": 0.05, "settle_us": 6.5,
+                                     "start_error_pct": (0.4002 / 0.4001 - 1) * 100})
+    assert notes == []
+
+
+def test_wake_figures_low_final():
+    figures, notes = wake_figures(WAKE / "wave_v0p8.txt", WAKE / "ref_v0p8.txt", 0.8, True)
+    assert figures == pytest.approx({"vref_error_pct": 0.0125, "settle_us": 9.5,
+                                     "start_error_pct": (1 - 0.8001 / 0.8003) * 100})
+    assert notes == []
+
+
+def test_wake_figures_ok_dips():
+    figures, notes = wake_figures(WAKE / "wave_v1p2.txt", WAKE / "ref_v1p2.txt", 1.2, True)
+    assert figures == pytest.approx({"vref_error_pct": -0.05, "settle_us": 5.5,
+                                     "start_error_pct": 100.0})
+    assert notes == ["OK fell 1 time(s), first at 10.69 us"]
+
+
+def test_wake_figures_ramp_clean():
+    figures, notes = wake_figures(RAMP / "wave_v0p4.txt", RAMP / "ref_v0p4.txt", 0.4, False)
+    assert figures["settle_us"] == pytest.approx(15.0)
+    assert figures["start_error_pct"] == pytest.approx((1 - 1.0001 / 1.0002) * 100)
+    assert notes == []
+
+
+def test_wake_figures_ramp_glitch_below_range():
+    # OK pulses while VDD is near 1.3 V, below the 2.7 V operating range, and is not judged there
+    figures, notes = wake_figures(RAMP / "wave_v0p8.txt", RAMP / "ref_v0p8.txt", 0.8, False)
+    assert figures["start_error_pct"] < 1
+    assert notes == []
+
+
+def test_wake_figures_ramp_dip_in_range():
+    figures, notes = wake_figures(RAMP / "wave_v1p2.txt", RAMP / "ref_v1p2.txt", 1.2, False)
+    assert figures["start_error_pct"] == 100.0
+    assert notes == ["OK fell 1 time(s), first at 29.50 us"]
+
+
+def test_wake_figures_ramp_needs_supply():
+    with pytest.raises(WaveformError, match="no column 'vdd'"):
+        wake_figures(WAKE / "wave_v1p2.txt", WAKE / "ref_v1p2.txt", 1.2, False)
+
+
+def test_ok_already_high_when_judged():
+    times = [0.0, 1e-6, 2e-6, 3e-6]
+    assert ok_problem(times, [0.0, 1.8, 1.8, 1.8], 0.9, 1.5e-6) is None
+    assert ok_problem(times, [0.0, 1.8, 1.8, 1.8], 0.9, 0.0) is None
+    assert ok_problem(times, [1.8, 1.8, 1.8, 1.8], 0.9, 0.0) == "OK rose 0 times"
+
+
+def test_wake_figures_missing_reference(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        wake_figures(WAKE / "wave_v0p4.txt", tmp_path / "ref_v0p4.txt", 0.4, True)
+
+
+def test_main_enable(capsys):
+    assert settle.main(["enable", "--dir", str(WAKE)]) == 0
+    output = capsys.readouterr().out
+    assert output.splitlines()[6] == "note: setting 1.2 V: OK fell 1 time(s), first at 10.69 us"
+    lines = figure_lines(output)
+    assert [name for name, _ in lines] == ["vref_error_pct", "start_error_pct", "settle_us"] * 3
+    assert [number for _, number in lines] == pytest.approx(
+        [0.05, 0.025, 6.5, 0.0125, 0.025, 9.5, -0.05, 100.0, 5.5], abs=1e-4)
+
+
+def test_main_ramp(capsys):
+    assert settle.main(["ramp", "--dir", str(RAMP)]) == 0
+    lines = figure_lines(capsys.readouterr().out)
+    assert [name for name, _ in lines] == ["start_error_pct"] * 3
+    assert [number for _, number in lines] == pytest.approx([0.01, 0.01, 100.0], abs=1e-4)
+
+
+def test_main_missing(tmp_path, capsys):
+    assert settle.main(["enable", "--dir", str(tmp_path)]) != 0
+    output = capsys.readouterr()
+    assert figure_lines(output.out) == []
+    assert "wave_v0p4.txt: no such file" in output.err
+
+
+def test_main_garbled(tmp_path, capsys):
+    for path in WAKE.iterdir():
+        shutil.copy(path, tmp_path)
+    wave = tmp_path / "wave_v0p8.txt"
+    wave.write_text(wave.read_text().replace("7.8000000e-01", "7.80000OOe-01"))
+    assert settle.main(["enable", "--dir", str(tmp_path)]) != 0
+    output = capsys.readouterr()
+    assert "error: setting 0.8 V" in output.err
+    assert [name for name, _ in figure_lines(output.out)].count("settle_us") == 2
+    assert ("settle_us", 9.5) not in figure_lines(output.out)
