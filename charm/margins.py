@@ -28,17 +28,26 @@ def fault_copy(vm, vx, vy, ve2, r2_over_r1):
     return vm * vx / denominator
 
 
+class NoTrip(WaveformError):
+    """The buffer output does not cross its threshold exactly once in a readable sweep."""
+
+
 def buffer_trip(sweep, cout, buf, threshold):
     """COUT at which the buffer output crosses threshold, exactly once in the sweep."""
     rises, falls = crossings(sweep, buf, threshold)
     edges = sorted(rises + falls)
     if len(edges) != 1:
-        raise WaveformError(f"buffer output crosses {threshold:g} V {len(edges)} times, not once")
+        raise NoTrip(f"buffer output crosses {threshold:g} V {len(edges)} times, not once")
     return interpolate(sweep, cout, edges[0])
 
 
 def margin_figures(op, sweep, cout, buf, r2_over_r1):
-    """Margins in mV and comparator levels in V, from operating point values and the sweep."""
+    """Margins in mV and comparator levels in V, from operating point values and the sweep.
+
+    The two margins come from the operating point alone. When the buffer does not trip
+    once in the sweep, the buffer and clearance figures are left out and the reason is
+    returned beside the figures, so that the margins are still judged.
+    """
     if not len(sweep) == len(cout) == len(buf):
         raise WaveformError("sweep columns differ in length")
     if len(sweep) < 2:
@@ -51,18 +60,24 @@ def margin_figures(op, sweep, cout, buf, r2_over_r1):
     if not sweep[0] <= copy <= sweep[-1]:
         raise WaveformError(f"fault copy {copy:g} V lies outside the sweep, "
                             f"{sweep[0]:g} to {sweep[-1]:g} V")
-    trip = buffer_trip(sweep, cout, buf, op["vdd"] / 2)
-    low = interpolate(sweep, cout, copy)
-    high = op["cout"]
-    return {
+    figures = {
         "normal_mv": (op["vm"] - op["vcmp"]) * 1000,
         "fault_mv": (op["vcmp"] - copy) * 1000,
+    }
+    try:
+        trip = buffer_trip(sweep, cout, buf, op["vdd"] / 2)
+    except NoTrip as problem:
+        return figures, str(problem)
+    low = interpolate(sweep, cout, copy)
+    high = op["cout"]
+    figures.update({
         "buffer_trip_v": trip,
         "comparator_low_v": low,
         "comparator_high_v": high,
         "low_clearance_mv": (trip - low) * 1000,
         "high_clearance_mv": (high - trip) * 1000,
-    }
+    })
+    return figures, None
 
 
 def read_margins(folder, r2_over_r1):
@@ -90,10 +105,13 @@ def main(argv=None):
         print(f"error: --r2-over-r1 must be positive, not {args.r2_over_r1:g}", file=sys.stderr)
         return 1
     try:
-        figures = read_margins(Path(args.dir), args.r2_over_r1)
+        figures, missing = read_margins(Path(args.dir), args.r2_over_r1)
     except WaveformError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
+    if missing:
+        # The rows on the buffer figures then fail as not printed.
+        print(f"no buffer or clearance figures: {missing}", file=sys.stderr)
     for name, figure in figures.items():
         print(f"{name} = {figure:.7f}" if name.endswith("_v") else f"{name} = {figure:.4f}")
     return 0

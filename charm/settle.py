@@ -15,6 +15,10 @@ FAILED_START_PCT = 100.0
 # lowest VDD of the operating range
 MIN_SUPPLY_V = 2.7
 
+# OK is judged from 1% below that, because a corner supplied at exactly 2.7 V
+# ends a few tens of uV short of it across the bench's source resistance.
+JUDGED_SUPPLY_V = 0.99 * MIN_SUPPLY_V
+
 
 class NotSettled(WaveformError):
     """The waveform ends outside its band."""
@@ -111,7 +115,7 @@ def wake_figures(wave_path, reference_path, nominal, from_enable):
         judged_from = None
     else:
         start = times[0]
-        judged_from = supply_reached(times, column(wave, "vdd", wave_path), MIN_SUPPLY_V)
+        judged_from = supply_reached(times, column(wave, "vdd", wave_path), JUDGED_SUPPLY_V)
 
     figures = {"vref_error_pct": error_pct(vref[-1], nominal)}
     start_error = abs(error_pct(vref[-1], vref_op))

@@ -38,12 +38,23 @@ def test_margin_figures():
     sweep = [0.0, 0.5, 0.6, 0.7, 1.5]
     cout = [0.2, 0.2, 1.2, 2.2, 3.2]
     buf = [3.3, 3.3, 3.3, 0.3, 0.3]
-    figures = margin_figures(OP, sweep, cout, buf, 9.8)
+    figures, missing = margin_figures(OP, sweep, cout, buf, 9.8)
+    assert missing is None
     assert figures == pytest.approx({
         "normal_mv": 350.0, "fault_mv": 189.0, "buffer_trip_v": 1.75,
         "comparator_low_v": 0.81, "comparator_high_v": 3.25,
         "low_clearance_mv": 940.0, "high_clearance_mv": 1500.0,
     }, abs=1e-9)
+
+
+def test_margin_figures_without_trip():
+    # A threshold above the normal copy keeps the comparator low and the buffer high:
+    # the margins are still given, one of them negative, and the buffer figures are not.
+    op = dict(OP, vcmp=1.3)
+    sweep = [0.0, 0.5, 0.6, 0.7, 1.5]
+    figures, missing = margin_figures(op, sweep, [0.0] * 5, [3.3] * 5, 9.8)
+    assert figures == pytest.approx({"normal_mv": -200.0, "fault_mv": 739.0}, abs=1e-9)
+    assert "crosses 1.65 V 0 times" in missing
 
 
 @pytest.mark.parametrize("sweep, message", [
@@ -139,5 +150,11 @@ def test_main_denominator(folder, capsys):
 
 
 def test_main_buffer_never_trips(folder, capsys):
+    # the margins are printed, the buffer figures are left out for their rows to fail
     write_table(folder / "comparator.txt", NAMES, [(0.0, 0.2, 3.3), (1.5, 3.2, 3.3)])
-    refused(folder, capsys, "crosses 1.65 V 0 times")
+    assert margins.main(["--dir", str(folder), "--r2-over-r1", "9.8"]) == 0
+    output = capsys.readouterr()
+    assert dict(figure_lines(output.out)) == pytest.approx({"normal_mv": 350.0, "fault_mv": 189.0},
+                                                           abs=1e-6)
+    assert "no buffer or clearance figures" in output.err
+    assert "crosses 1.65 V 0 times" in output.err

@@ -4,7 +4,8 @@ import shutil
 import pytest
 
 from charm import settle
-from charm.settle import NotSettled, crossings, error_pct, ok_problem, settle_time, wake_figures
+from charm.settle import (JUDGED_SUPPLY_V, NotSettled, crossings, error_pct, ok_problem,
+                          settle_time, supply_reached, wake_figures)
 from charm.waveform import WaveformError
 from wrdata import CASES, figure_lines
 
@@ -140,6 +141,16 @@ def test_wake_figures_ramp_dip_in_range():
 def test_wake_figures_ramp_needs_supply():
     with pytest.raises(WaveformError, match="no column 'vdd'"):
         wake_figures(WAKE / "wave_v1p2.txt", WAKE / "ref_v1p2.txt", 1.2, False)
+
+
+def test_supply_reached_at_the_range_bottom():
+    # a 2.7 V corner ends just short of 2.7 V across the source resistance
+    times = [0.0, 5e-6, 10e-6, 20e-6]
+    supply = [0.0, 1.35, 2.69997, 2.69997]
+    expected = 5e-6 + 5e-6 * (2.673 - 1.35) / (2.69997 - 1.35)
+    assert supply_reached(times, supply, JUDGED_SUPPLY_V) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(WaveformError, match="never reaches 2.673 V"):
+        supply_reached(times, [0.0, 1.3, 2.6, 2.6], JUDGED_SUPPLY_V)
 
 
 def test_ok_already_high_when_judged():
