@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from charm.settle import crossings
-from charm.waveform import WaveformError, column, interpolate, read_table, read_values, value
+from charm.waveform import (WaveformError, column, interpolate, read_table, read_values,
+                            rising_sweep, value)
 
 OPERATING_POINT = ["vdd", "vm", "vcmp", "vx", "vy", "ve2", "cout"]
 
@@ -48,13 +49,7 @@ def margin_figures(op, sweep, cout, buf, r2_over_r1):
     once in the sweep, the buffer and clearance figures are left out and the reason is
     returned beside the figures, so that the margins are still judged.
     """
-    if not len(sweep) == len(cout) == len(buf):
-        raise WaveformError("sweep columns differ in length")
-    if len(sweep) < 2:
-        raise WaveformError(f"sweep has {len(sweep)} point(s), need at least 2")
-    for before, after in zip(sweep, sweep[1:]):
-        if after <= before:
-            raise WaveformError(f"sweep does not rise from {before:g} to {after:g} V")
+    rising_sweep("sweep", sweep, [cout, buf], 2, "V")
 
     copy = fault_copy(op["vm"], op["vx"], op["vy"], op["ve2"], r2_over_r1)
     if not sweep[0] <= copy <= sweep[-1]:

@@ -152,7 +152,7 @@ def main(argv=None):
             print(f"note: setting {nominal} V: {note}")
         names = ["vref_error_pct", "start_error_pct", "settle_us"]
         if args.bench == "ramp":
-            names = ["start_error_pct"]
+            names = ["vref_error_pct", "start_error_pct"]
         for name in names:
             if name in figures:
                 print(f"{name} = {figures[name]:.4f}")

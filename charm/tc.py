@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from charm.waveform import WaveformError, column, interpolate, read_table
+from charm.waveform import WaveformError, column, interpolate, read_table, rising_sweep
 
 LOWEST_C = -40.0
 HIGHEST_C = 125.0
@@ -15,13 +15,7 @@ END_TOLERANCE_C = 0.5
 
 def box_figures(temperatures, vref):
     """Box TC in ppm/C, with VREF at 27 C and its extremes, of a sweep that rises in temperature."""
-    if len(temperatures) != len(vref):
-        raise WaveformError("temperature and VREF columns differ in length")
-    if len(temperatures) < 3:
-        raise WaveformError(f"{len(temperatures)} point(s), need at least 3")
-    for before, after in zip(temperatures, temperatures[1:]):
-        if after <= before:
-            raise WaveformError(f"temperature does not rise from {before:g} to {after:g} C")
+    rising_sweep("temperature", temperatures, [vref], 3, "C")
 
     lowest, highest = temperatures[0], temperatures[-1]
     if not lowest <= ROOM_C <= highest:

@@ -45,6 +45,17 @@ def column(table, name, path="table"):
         raise WaveformError(f"{path}: no column '{name}' (has {', '.join(table)})") from None
 
 
+def rising_sweep(name, axis, columns, least, unit):
+    """Refuse a sweep whose columns differ in length, that is too short, or whose axis does not rise."""
+    if any(len(values) != len(axis) for values in columns):
+        raise WaveformError(f"{name} columns differ in length")
+    if len(axis) < least:
+        raise WaveformError(f"{name} has {len(axis)} point(s), need at least {least}")
+    for before, after in zip(axis, axis[1:]):
+        if after <= before:
+            raise WaveformError(f"{name} does not rise from {before:g} to {after:g} {unit}")
+
+
 def interpolate(xs, ys, x):
     """Linear interpolation in a table whose xs rise."""
     if not xs[0] <= x <= xs[-1]:

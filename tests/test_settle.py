@@ -178,8 +178,9 @@ def test_main_enable(capsys):
 def test_main_ramp(capsys):
     assert settle.main(["ramp", "--dir", str(RAMP)]) == 0
     lines = figure_lines(capsys.readouterr().out)
-    assert [name for name, _ in lines] == ["start_error_pct"] * 3
-    assert [number for _, number in lines] == pytest.approx([0.01, 0.01, 100.0], abs=1e-4)
+    assert [name for name, _ in lines] == ["vref_error_pct", "start_error_pct"] * 3
+    assert [number for _, number in lines] == pytest.approx([0.01, 0.01, 0.01, 0.01, 0.01, 100.0],
+                                                            abs=1e-4)
 
 
 def test_main_missing(tmp_path, capsys):

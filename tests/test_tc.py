@@ -120,7 +120,7 @@ def test_main_missing_column(tmp_path, capsys):
 
 def test_main_short_sweep(tmp_path, capsys):
     write_table(tmp_path / "tc.txt", NAMES, [(-40, 1.2), (125, 1.2)])
-    refused(tmp_path, capsys, "tc.txt: 2 point(s), need at least 3")
+    refused(tmp_path, capsys, "tc.txt: temperature has 2 point(s), need at least 3")
 
 
 def test_main_falling_temperature(tmp_path, capsys):

@@ -1,6 +1,7 @@
 import pytest
 
-from charm.waveform import WaveformError, column, interpolate, read_table, read_values, value
+from charm.waveform import (WaveformError, column, interpolate, read_table, read_values,
+                            rising_sweep, value)
 from wrdata import CASES, write_table
 
 
@@ -104,3 +105,18 @@ def test_value():
     assert value({"vref": 1.2}, "vref") == 1.2
     with pytest.raises(WaveformError, match="no value 'vm'"):
         value({"vref": 1.2}, "vm")
+
+
+def test_rising_sweep_accepts():
+    rising_sweep("sweep", [0.0, 0.5, 1.5], [[1.0, 2.0, 3.0]], 2, "V")
+
+
+@pytest.mark.parametrize("axis, other, message", [
+    ([0.0, 0.5, 1.5], [1.0, 2.0], "sweep columns differ in length"),
+    ([0.0], [1.0], "sweep has 1 point\\(s\\), need at least 2"),
+    ([0.0, 1.5, 0.5], [1.0, 2.0, 3.0], "sweep does not rise from 1.5 to 0.5 V"),
+    ([0.0, 0.5, 0.5], [1.0, 2.0, 3.0], "sweep does not rise from 0.5 to 0.5 V"),
+])
+def test_rising_sweep_refuses(axis, other, message):
+    with pytest.raises(WaveformError, match=message):
+        rising_sweep("sweep", axis, [other], 2, "V")
