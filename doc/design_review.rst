@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice by reading only, before any simulation. The first review gave findings DR1 to DR8, and a second one two more cases (S1 and S2). The table keeps, for each, the failing case as found, its severity, the fix that went into the plan or the circuit, and the bench or run that covers it now. Figures are from the schematic ``signoff run signoff/charm.toml`` recorded in ``runs/signoff_first_cut.md`` unless another run is named.
+The plan was reviewed twice, by reading only. The first review gave findings DR1 to DR8, and a second one two more cases (S1 and S2). The table keeps, for each, the failing case as found, its severity, the fix that went into the plan or the circuit, and the bench or run that covers it now. Figures are from the schematic ``signoff run signoff/charm.toml`` recorded in ``runs/signoff_first_cut.md`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed twice by reading only, before any simulation. The first re
      - The CPU budget closes only if one start-up transient stays under 20 s.
      - minor
      - Time the first ``enable`` bench and the whole run.
-     - ``make wakeup`` ran the three settings of ``enable`` at tt in 20 s of wall time, about 7 s a transient. The whole ``signoff run`` took 10 min 20 s on 8 cores (``runs/signoff_first_cut.md``).
+     - ``make wakeup`` ran the three settings of ``enable`` at tt in 20 s of wall time, about 7 s a transient. The whole of CI, pytest and ``signoff run`` with its planted fault, took 9 min 35 s on 8 cores (``runs/signoff_first_cut.md``).
    * - S1
      - The EN level shifter is never run at VDD 3.6 V with VDDL 1.62 V, slow and cold, where its VDDL-driven NMOS must overpower a PMOS with much more overdrive.
      - serious

@@ -21,7 +21,7 @@ All figures are from `signoff run signoff/charm.toml` on the schematics (estimat
 | VREF at typical, every setting | within 1% | 0.0015% | tt | met |
 | VREF over corners, every setting | within 2% | -1.04% | slow_cold | met |
 | start-up from enable | 1% | 0.0064% | slow_cold, sample 1 | met |
-| start-up from a 10 us supply ramp | 1% | see `runs/signoff_first_cut.md` | | met at tt and slow_cold |
+| start-up from a 10 us supply ramp | 1% | 0.0057% | slow_cold, sample 1 | met |
 | wake-up to 1%, 10 pF | 100 us | 72.8 us | slow_cold | met |
 | normal margin | 50 mV | 144 mV | fast_hot, -40 C | met |
 | fault margin | 50 mV | 135 mV | slow_cold, -40 C | met |
