@@ -1,6 +1,6 @@
 # First-cut sign-off run
 
-`.ci/run` on a clean clone of main (commit 5600ba9), with an empty HOME, on 8 cores, 2026-12-24. It ran pytest (104 passed) and `signoff run signoff/charm.toml -j 8`. Wall time of the whole `.ci/run` was 9 min 35 s (73 min of CPU). Every block was simulated from its schematic. The clone has no locked files beside it, so the lock check was not applicable there, and it passed in the working checkout.
+`.ci/run` on a clean clone of main (commit 3bb7a62), with an empty HOME, on 8 cores, 2026-12-24. It ran pytest (104 passed) and `signoff run signoff/charm.toml -j 8`. Wall time of the whole `.ci/run` was 9 min 35 s (73 min of CPU). Every block was simulated from its schematic. The clone has no locked files beside it, so the lock check was not applicable there, and it passed in the working checkout.
 
 Last line: SIGNOFF OPEN (only rows listed in `signoff/pending` fail).
 
