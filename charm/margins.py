@@ -6,9 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from charm.settle import crossings
-from charm.waveform import (WaveformError, column, interpolate, read_table, read_values,
-                            rising_sweep, value)
+from charm.waveform import (WaveformError, column, crossings, interpolate, read_table,
+                            read_values, rising_sweep, value)
 
 OPERATING_POINT = ["vdd", "vm", "vcmp", "vx", "vy", "ve2", "cout"]
 

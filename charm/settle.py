@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from charm.waveform import WaveformError, column, read_table, read_values, value
+from charm.waveform import WaveformError, column, crossings, read_table, read_values, value
 
 SETTINGS = {"v0p4": 0.4, "v0p8": 0.8, "v1p2": 1.2}
 
@@ -22,19 +22,6 @@ JUDGED_SUPPLY_V = 0.99 * MIN_SUPPLY_V
 
 class NotSettled(WaveformError):
     """The waveform ends outside its band."""
-
-
-def crossings(times, values, threshold):
-    """Times of upward and downward crossings of threshold, interpolated."""
-    rises, falls = [], []
-    for index in range(1, len(values)):
-        before, after = values[index - 1], values[index]
-        if (before < threshold) == (after < threshold):
-            continue
-        t0, t1 = times[index - 1], times[index]
-        moment = t0 + (t1 - t0) * (threshold - before) / (after - before)
-        (rises if after >= threshold else falls).append(moment)
-    return rises, falls
 
 
 def settle_time(times, values, final, tolerance, start):
@@ -85,9 +72,9 @@ def ok_problem(times, ok, threshold, judged_from=None):
 
 def supply_reached(times, supply, level):
     """First time the supply reaches level."""
-    rises, _ = crossings(times, supply, level)
     if supply[0] >= level:
         return times[0]
+    rises, _ = crossings(times, supply, level)
     if not rises:
         raise WaveformError(f"the supply never reaches {level:g} V")
     return rises[0]

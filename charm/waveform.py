@@ -56,6 +56,19 @@ def rising_sweep(name, axis, columns, least, unit):
             raise WaveformError(f"{name} does not rise from {before:g} to {after:g} {unit}")
 
 
+def crossings(times, values, threshold):
+    """Times of upward and downward crossings of threshold, interpolated."""
+    rises, falls = [], []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < threshold) == (after < threshold):
+            continue
+        t0, t1 = times[index - 1], times[index]
+        moment = t0 + (t1 - t0) * (threshold - before) / (after - before)
+        (rises if after >= threshold else falls).append(moment)
+    return rises, falls
+
+
 def interpolate(xs, ys, x):
     """Linear interpolation in a table whose xs rise."""
     if not xs[0] <= x <= xs[-1]:
