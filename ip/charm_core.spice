@@ -2,28 +2,43 @@
 
 .subckt charm_core VDD VSS ENA ENB GATE VBP VBN X Y IOUT OKH
 
-* mirror, two units a leg and one for the copy
-* unit w=8 l=8 keeps VSG near 1.3 V at 1.8 uA with room for the cascode at 2.7 V
-xmx1 mx GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmx2 mx GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmy1 my GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmy2 my GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo1 mo GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo2 mo GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc1 mc GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mirror, two units a leg, one for the copy and one for the cascode bias
+* unit w=14 l=14 keeps the W/L of the first cut with three times its gate area
+* Each leg's sources sit on 0.5 V of res_high_po degeneration, so a unit's VT
+* mismatch reaches its current about four times weaker.
+xdx sx VDD VSS charm_core_rdeg
+xmx1 mx GATE sx VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmx2 mx GATE sx VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdy sy VDD VSS charm_core_rdeg
+xmy1 my GATE sy VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmy2 my GATE sy VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdo so VDD VSS charm_core_rdeg
+xmo1 mo GATE so VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmo2 mo GATE so VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdc1 sc dc VSS charm_core_rdeg  ; half the current, twice the resistor
+xdc2 dc VDD VSS charm_core_rdeg
+xmc1 mc GATE sc VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* mirror cascodes
-xcx1 X VBPC mx VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcx2 X VBPC mx VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcy1 Y VBPC my VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcy2 Y VBPC my VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xco1 IOUT VBPC mo VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xco2 IOUT VBPC mo VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcc1 VM VBPC mc VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mirror cascodes, l=4 to keep impact ionisation off the legs
+xcx1 X VBPC mx VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcx2 X VBPC mx VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcy1 Y VBPC my VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcy2 Y VBPC my VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xco1 IOUT VBPC mo VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xco2 IOUT VBPC mo VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcc1 VM VBPC mc VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* cascode bias from VDD, 1 uA from the bias generator
-xbc1 VBPC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbc2 VBPC VBPC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VSG about 0.5 V above the mirror's
+* cascode bias, a replica leg
+* The replica unit copies the leg current into an NMOS mirror, which pulls that
+* current back through a weak diode on the same degenerated source node, so VBPC
+* follows the 0.5 V drop and the mirror's own VSG over process and temperature.
+xdb sb VDD VSS charm_core_rdeg
+xmb1 nb GATE sb VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnb1 nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 VBPC nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbc2 VBPC VBPC sb VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VSG above the cascode's by the mirror's saturation voltage and margin
+* A small sink from the bias generator opens the cascodes before the EA has pulled GATE down.
+xbc1 VBPC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pnp array, Q1:Q2 = 1:8, Q3 for the threshold
 xq1 VSS VSS X sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -140,3 +155,17 @@ xu5 u4 u5 VSS sky130_fd_pr__res_high_po w=1 l=20
 xu6 u5 u6 VSS sky130_fd_pr__res_high_po w=1 l=20
 xu7 u6 b VSS sky130_fd_pr__res_high_po w=1 l=20
 .ends charm_core_r7
+
+* leg degeneration, ten long units in series, about 0.5 V at the leg current
+.subckt charm_core_rdeg a b VSS
+xu1 a u1 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu2 u1 u2 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu3 u2 u3 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu4 u3 u4 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu5 u4 u5 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu6 u5 u6 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu7 u6 u7 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu8 u7 u8 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu9 u8 u9 VSS sky130_fd_pr__res_high_po w=1 l=40
+xu10 u9 b VSS sky130_fd_pr__res_high_po w=1 l=40
+.ends charm_core_rdeg
