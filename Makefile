@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 WAKEUP := build/wakeup
 
-.PHONY: all wakeup test pytest signoff lock clean
+.PHONY: all wakeup test pytest signoff lock clean headroom
 
 all: wakeup
 
@@ -28,6 +28,16 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# saturation margins of the mirror, cascode and EA output devices, schematic
+HEADROOM := build/records/headroom
+headroom:
+	signoff sim bench/records.toml headroom --corner slow_cold,fast_hot --schematic --samples 0 --out $(HEADROOM)
+	{ echo "# Saturation margins"; echo; \
+	  echo "Made by \`make headroom\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench || echo ' with uncommitted changes'), from \`signoff sim bench/records.toml headroom --corner slow_cold,fast_hot --schematic --samples 0\`. The 1.2 V setting, nominal sample. A margin is VDS less VDSAT as the kit's BSIM4 reports them."; echo; \
+	  $(PYTHON) -m charm.headroom slow_cold=$(HEADROOM)/spec/headroom/slow_cold/headroom.txt \
+		fast_hot=$(HEADROOM)/spec/headroom/fast_hot/headroom.txt; } > runs/headroom.md.new
+	mv runs/headroom.md.new runs/headroom.md
 
 # copy of the locked limits, for the lock's owner to refresh
 lock:
