@@ -36,7 +36,7 @@ xdb sb VDD VSS charm_core_rdeg
 xmb1 nb GATE sb VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xnb1 nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb2 VBPC nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbc2 VBPC VBPC sb VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VSG above the cascode's by the mirror's saturation voltage and margin
+xbc2 VBPC VBPC sb VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VSG above the cascode's by the mirror's saturation voltage and margin
 * A small sink from the bias generator opens the cascodes before the EA has pulled GATE down.
 xbc1 VBPC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
