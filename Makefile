@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 WAKEUP := build/wakeup
 
-.PHONY: all wakeup test pytest signoff lock clean headroom
+.PHONY: all wakeup test pytest signoff lock clean headroom mismatch-groups crossings
 
 all: wakeup
 
@@ -45,3 +45,34 @@ lock:
 
 clean:
 	rm -rf build
+
+# VREF spread split by device group, one group's mismatch at a time, schematic at tt
+MISMATCH := build/records/mismatch_groups
+GROUP_SAMPLES ?= 30
+mismatch-groups:
+	rm -rf $(MISMATCH)
+	signoff sim signoff/charm.toml dc --corner tt --schematic --samples 2 -j 2 --out $(MISMATCH)/sample
+	$(PYTHON) -m charm.mismatch_groups $(MISMATCH)/sample/spec/dc/tt_sample_1 $(MISMATCH)/groups \
+		--samples $(GROUP_SAMPLES) --jobs $(JOBS) > $(MISMATCH)/table.md
+	{ echo "# VREF spread by device group"; echo; \
+	  echo "Made by \`make mismatch-groups\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench/dc.sp charm/mismatch_groups.py || echo ' with uncommitted changes'). The \`dc\` bench at tt (1.2 V setting, schematic) was taken from \`signoff sim signoff/charm.toml dc --corner tt --schematic --samples 2\` and rerun with $(GROUP_SAMPLES) seeds for each group, on copies of the kit's model cells for the 5 V MOSFETs, \`res_high_po\` and the pnp in which the mismatch term is scaled by a switch on each instance. Only one group's switch is on in each run, so a seed gives every group the draw it has in the full sample."; echo; \
+	  cat $(MISMATCH)/table.md; } > runs/mismatch_groups.md
+
+# each block's shortest bench once at the crossings of the specification's ranges, schematic
+CROSSINGS := build/records/crossings
+CROSSING_CORNERS := ss_hot_2v7 ff_hot_2v7 ss_cold_3v6 ss_cold_low_rc ff_hot_high_rc sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := lvlup bias loop margins psrr dc headroom enable ramp
+crossings:
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)
+	for corner in $(CROSSING_CORNERS); do \
+		signoff sim bench/records.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 -j 2 \
+			--out $(CROSSINGS)/$$corner > $(CROSSINGS)/$$corner.log 2>&1; \
+		echo "$$?" > $(CROSSINGS)/$$corner.status; \
+	done
+	{ echo "# Crossings of the specification's ranges"; echo; \
+	  echo "Made by \`make crossings\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench charm || echo ' with uncommitted changes'). Each corner is one \`signoff sim bench/records.toml $(CROSSING_BENCHES) --corner CORNER --schematic --samples 0 -j 2\`, at the nominal sample. The corners are defined in \`bench/records.toml\`. Rows that the lock judges with mismatch samples are not judged here, but their benches' figures are printed. Every line that signoff printed is kept, failures too."; echo; \
+	  for corner in $(CROSSING_CORNERS); do \
+		echo "## $$corner (exit status $$(cat $(CROSSINGS)/$$corner.status))"; echo; \
+		echo '```'; grep -v '^Not a sign-off' $(CROSSINGS)/$$corner.log; echo '```'; echo; \
+	  done; } > runs/crossings.md

@@ -1,0 +1,5 @@
+* not a sample
+.param MC_MM_SWITCH=0
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.option seed=1
+.include cells.spice
