@@ -130,19 +130,6 @@ xop OKH buf VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * injector into the Q1 node, series switch open in power-down
 xis isw ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xij X OKH isw VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 3 to 10 uA over corners
-
-* estimated wire loads
-cw_gate GATE VSS 20f
-cw_vbpc VBPC VSS 10f
-cw_x X VSS 15f
-cw_y Y VSS 15f
-cw_e2 E2 VSS 10f
-cw_vm VM VSS 10f
-cw_vcmp VCMP VSS 10f
-cw_ctail ctail VSS 5f
-cw_cout cout VSS 5f
-cw_buf buf VSS 5f
-cw_okh OKH VSS 10f
 .ends charm_core
 
 * seven resistor units in series
