@@ -5,12 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 WAKEUP := build/wakeup
 
-.PHONY: all wakeup test pytest signoff lock clean headroom mismatch-groups crossings
+.PHONY: all wakeup test pytest signoff lock clean headroom mismatch-groups crossings weak-state
 
 all: wakeup
 
 # the macro waking up at typical, 1.2 V setting, with its plot
-wakeup:
+wakeup: layout
 	signoff sim signoff/charm.toml enable --corner tt --samples 0 --out $(WAKEUP)
 	$(PYTHON) -m charm.plot_wakeup $(WAKEUP)/spec/enable/tt/wave_v1p2.txt doc/wakeup.png \
 		--title "CHARM wake-up, 1.2 V setting, tt, 27 C, 3.3 V (schematic)"
@@ -21,7 +21,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the last line of each is its verdict
-signoff:
+signoff: layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -38,6 +38,18 @@ headroom:
 	  $(PYTHON) -m charm.headroom slow_cold=$(HEADROOM)/spec/headroom/slow_cold/headroom.txt \
 		fast_hot=$(HEADROOM)/spec/headroom/fast_hot/headroom.txt; } > runs/headroom.md.new
 	mv runs/headroom.md.new runs/headroom.md
+
+# the core held in a weak state by an offset, its copy against the fault-copy bound
+WEAK_STATE := build/records/weak_state
+WEAK_RUNS := $(foreach corner,tt slow_cold fast_hot,$(corner)=$(WEAK_STATE)/spec/weak_state/$(corner))
+weak-state:
+	rm -rf $(WEAK_STATE)
+	signoff sim bench/records.toml weak_state --corner tt,slow_cold,fast_hot --schematic --samples 0 -j 2 --out $(WEAK_STATE)
+	{ echo "# Weak-state probe"; echo; \
+	  echo "Made by \`make weak-state\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench charm || echo ' with uncommitted changes'), from \`signoff sim bench/records.toml weak_state --corner tt,slow_cold,fast_hot --schematic --samples 0 -j 2\`. The 1.2 V setting, nominal sample."; echo; \
+	  echo "The bench first finds the normal state and takes the bound from its VM and from the share of the X leg current that flows in R2. That share comes from X forced from the bench with the blocks powered down, once at its normal value and once at 0.1 V, as in the \`margins\` bench. It then releases the bias and the EA from power-down with the core's start-up held off, while the EA sees Y through a gain of 1.1 and an offset of 4% of the normal X. That holds the loop near 40% of the normal X with the pnps still off, and VM there is compared with the bound. Both states come from the same run, so from the same sample."; echo; \
+	  $(PYTHON) -m charm.margins --weak-state $(WEAK_RUNS); } > runs/weak_state_probe.md.new
+	mv runs/weak_state_probe.md.new runs/weak_state_probe.md
 
 # copy of the locked limits, for the lock's owner to refresh
 lock:
@@ -76,3 +88,12 @@ crossings:
 		echo "## $$corner (exit status $$(cat $(CROSSINGS)/$$corner.status))"; echo; \
 		echo '```'; grep -v '^Not a sign-off' $(CROSSINGS)/$$corner.log; echo '```'; echo; \
 	  done; } > runs/crossings.md
+
+# charm_core drawn by its script into build/gds; the GDS is never committed
+.PHONY: layout core-picture
+layout:
+	$(PYTHON) layout/charm_core.py
+
+# the picture of the drawn core in the README
+core-picture: layout
+	$(PYTHON) layout/plot_layout.py build/gds/charm_core.gds doc/core_layout.png --size 1000

@@ -29,8 +29,9 @@ let vref_end = 0
 let ok_low = 0
 meas tran vref_end avg v(vref) from=80u to=100u
 meas tran ok_low min v(ok) from=80u to=100u
+let supply = vdd#branch + vddl#branch
 let idd_run = -999
-meas tran idd_run avg vdd#branch from=80u to=100u
+meas tran idd_run avg supply from=80u to=100u
 let idd_ua = 9999
 if vref_end gt 1.1 & vref_end lt 1.3 & ok_low gt 0.9*vddl_level
   let idd_ua = -1e6*idd_run

@@ -25,7 +25,18 @@ cload vref 0 10p
 .control
 set num_threads=1
 op
-print v(x) v(y) v(gate) v(okh) v(vref)
+print v(x) v(y) v(gate) v(okh) v(vref) v(xcore.vm) v(xcore.vcmp)
+let vref_op = v(vref)
+let copy_margin = v(xcore.vm) - v(xcore.vcmp)
+
+* A loop opened around another state says nothing, so its figures fail.
+set normal_state = 0
+if vref_op gt 1.1 & vref_op lt 1.3 & copy_margin gt 0.05
+  set normal_state = 1
+else
+  echo "loop: not in the normal state, VREF $&vref_op V, VM above VCMP by $&copy_margin V"
+end
+
 ac dec 20 1 100meg
 alter vprobe ac=0
 alter iprobe ac=1
@@ -39,9 +50,17 @@ meas ac dc_gain_db find loop_db at=1
 meas ac ugf_hz when loop_db=0 cross=1
 meas ac phase_at_ugf find loop_phase when loop_db=0 cross=1
 let pm = 180 + phase_at_ugf
-echo "loop_gain_db = $&dc_gain_db"
 let ugf_khz = ugf_hz/1e3
+let loop_gain_db = -999
+let pm_deg = -999
+if $normal_state = 1
+  let loop_gain_db = dc_gain_db
+  let pm_deg = pm
+else
+  let ugf_khz = -999
+end
+echo "loop_gain_db = $&loop_gain_db"
 echo "ugf_khz = $&ugf_khz"
-echo "pm_deg = $&pm"
+echo "pm_deg = $&pm_deg"
 .endc
 .end

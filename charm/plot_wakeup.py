@@ -32,12 +32,15 @@ def plot(wave_path, output, title):
     upper.grid(True, alpha=0.3)
     upper.set_title(title)
 
-    lower.plot(time_us, injector_ua, color="tab:red", label="injector")
+    injector_line, = lower.plot(time_us, injector_ua, color="tab:red", label="injector")
     lower.set_ylabel("injector (uA)")
     lower.grid(True, alpha=0.3)
     side = lower.twinx()
-    side.plot(time_us, ok, color="tab:gray", linestyle="--", label="OK")
+    ok_line, = side.plot(time_us, ok, color="tab:gray", linestyle="--", label="OK")
     side.set_ylabel("OK (V)")
+
+    # one legend for both axes, on the twin so that no trace hides it
+    side.legend(handles=[injector_line, ok_line], loc="center right")
     lower.set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(output, dpi=90)

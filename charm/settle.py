@@ -12,6 +12,10 @@ SETTINGS = {"v0p4": 0.4, "v0p8": 0.8, "v1p2": 1.2}
 # A start whose OK output misbehaves is scored as a total failure.
 FAILED_START_PCT = 100.0
 
+# A setting that ends outside its band is scored as never settling, far past
+# any wake-up time that the window could show.
+FAILED_SETTLE_US = 1000.0
+
 # lowest VDD of the operating range
 MIN_SUPPLY_V = 2.7
 
@@ -37,6 +41,23 @@ def settle_time(times, values, final, tolerance, start):
             entered = times[index]
             break
     return max(entered - start, 0.0)
+
+
+def overshoot_pct(times, values, final, start):
+    """Highest value after start above final, in % of final.
+
+    It is taken over the whole wake-up, not only after the first entry into the
+    band, so a peak on the way in counts too. A wake-up that never passes its final
+    value gives a negative figure, the distance of its highest point below it.
+    """
+    if len(times) != len(values) or not times:
+        raise WaveformError("times and values differ in length or are empty")
+    if final <= 0:
+        raise WaveformError(f"final value {final:g} is not positive")
+    after = [value for moment, value in zip(times, values) if moment >= start]
+    if not after:
+        raise WaveformError(f"the waveform ends before {start * 1e6:.2f} us")
+    return (max(after) / final - 1.0) * 100.0
 
 
 def error_pct(value, reference):
@@ -111,6 +132,9 @@ def wake_figures(wave_path, reference_path, nominal, from_enable):
         figures["settle_us"] = settle_time(times, vref, vref_op, 0.01, start) * 1e6
     except NotSettled as problem:
         notes.append(f"VREF still moving: {problem}")
+        figures["settle_us"] = FAILED_SETTLE_US
+    if from_enable:
+        figures["overshoot_pct"] = overshoot_pct(times, vref, vref_op, start)
     problem = ok_problem(times, ok, logic_high / 2, judged_from)
     if problem:
         notes.append(problem)
@@ -137,7 +161,7 @@ def main(argv=None):
             continue
         for note in notes:
             print(f"note: setting {nominal} V: {note}")
-        names = ["vref_error_pct", "start_error_pct", "settle_us"]
+        names = ["vref_error_pct", "start_error_pct", "settle_us", "overshoot_pct"]
         if args.bench == "ramp":
             names = ["vref_error_pct", "start_error_pct"]
         for name in names:

@@ -4,13 +4,14 @@ import shutil
 import pytest
 
 from charm import settle
-from charm.settle import (JUDGED_SUPPLY_V, NotSettled, crossings, error_pct, ok_problem,
-                          settle_time, supply_reached, wake_figures)
+from charm.settle import (FAILED_SETTLE_US, JUDGED_SUPPLY_V, NotSettled, crossings, error_pct,
+                          ok_problem, overshoot_pct, settle_time, supply_reached, wake_figures)
 from charm.waveform import WaveformError
 from wrdata import CASES, figure_lines
 
 WAKE = CASES / "wake"
 RAMP = CASES / "ramp"
+SETTLE = CASES / "settle"
 
 
 def test_crossings():
@@ -59,6 +60,25 @@ def test_settle_time_not_settled():
         settle_time([0.0, 1.0, 2.0], [0.0, 1.0, 0.9], 1.0, 0.01, 0.0)
 
 
+def test_overshoot_pct():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert overshoot_pct(times, [0.0, 1.37, 1.25, 1.21, 1.2], 1.2, 0.5) == pytest.approx(14.1666667)
+    # a peak before the start is not part of the wake-up
+    assert overshoot_pct(times, [2.0, 0.6, 1.1, 1.19, 1.2], 1.2, 0.5) == pytest.approx(0.0)
+    assert overshoot_pct(times, [0.0, 0.6, 1.1, 1.18, 1.188], 1.2, 0.5) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("times, values, final, start, message", [
+    ([], [], 1.2, 0.0, "empty"),
+    ([0.0, 1.0], [0.0], 1.2, 0.0, "differ in length"),
+    ([0.0, 1.0], [0.0, 1.2], 0.0, 0.0, "not positive"),
+    ([0.0, 1.0], [0.0, 1.2], 1.2, 2.0, "ends before"),
+])
+def test_overshoot_pct_refuses(times, values, final, start, message):
+    with pytest.raises(WaveformError, match=message):
+        overshoot_pct(times, values, final, start)
+
+
 def test_error_pct():
     assert error_pct(0.402, 0.4) == pytest.approx(0.5)
     assert error_pct(0.398, 0.4) == pytest.approx(-0.5)
@@ -100,22 +120,38 @@ def test_ok_high_throughout():
 def test_wake_figures_enable():
     figures, notes = wake_figures(WAKE / "wave_v0p4.txt", WAKE / "ref_v0p4.txt", 0.4, True)
     assert figures == pytest.approx({"vref_error_pct": 0.05, "settle_us": 6.5,
-                                     "start_error_pct": (0.4002 / 0.4001 - 1) * 100})
+                                     "start_error_pct": (0.4002 / 0.4001 - 1) * 100,
+                                     "overshoot_pct": (0.41 / 0.4001 - 1) * 100})
     assert notes == []
 
 
 def test_wake_figures_low_final():
     figures, notes = wake_figures(WAKE / "wave_v0p8.txt", WAKE / "ref_v0p8.txt", 0.8, True)
     assert figures == pytest.approx({"vref_error_pct": 0.0125, "settle_us": 9.5,
-                                     "start_error_pct": (1 - 0.8001 / 0.8003) * 100})
+                                     "start_error_pct": (1 - 0.8001 / 0.8003) * 100,
+                                     "overshoot_pct": (0.81 / 0.8003 - 1) * 100})
     assert notes == []
 
 
 def test_wake_figures_ok_dips():
     figures, notes = wake_figures(WAKE / "wave_v1p2.txt", WAKE / "ref_v1p2.txt", 1.2, True)
     assert figures == pytest.approx({"vref_error_pct": -0.05, "settle_us": 5.5,
-                                     "start_error_pct": 100.0})
+                                     "start_error_pct": 100.0, "overshoot_pct": -0.05})
     assert notes == ["OK fell 1 time(s), first at 10.69 us"]
+
+
+def test_wake_figures_not_settled():
+    figures, notes = wake_figures(SETTLE / "wave_v0p8.txt", SETTLE / "ref_v0p8.txt", 0.8, True)
+    assert figures["settle_us"] == FAILED_SETTLE_US
+    assert figures["overshoot_pct"] == pytest.approx((0.79 / 0.8003 - 1) * 100)
+    assert notes == ["VREF still moving: ends at 0.79, outside 0.8003 +- 0.008"]
+
+
+def test_wake_figures_overshoot():
+    figures, notes = wake_figures(SETTLE / "wave_v1p2.txt", SETTLE / "ref_v1p2.txt", 1.2, True)
+    assert figures["overshoot_pct"] == pytest.approx((1.37 / 1.2 - 1) * 100)
+    assert figures["settle_us"] == pytest.approx(7.5)
+    assert notes == []
 
 
 def test_wake_figures_ramp_clean():
@@ -168,11 +204,24 @@ def test_wake_figures_missing_reference(tmp_path):
 def test_main_enable(capsys):
     assert settle.main(["enable", "--dir", str(WAKE)]) == 0
     output = capsys.readouterr().out
-    assert output.splitlines()[6] == "note: setting 1.2 V: OK fell 1 time(s), first at 10.69 us"
+    assert output.splitlines()[8] == "note: setting 1.2 V: OK fell 1 time(s), first at 10.69 us"
     lines = figure_lines(output)
-    assert [name for name, _ in lines] == ["vref_error_pct", "start_error_pct", "settle_us"] * 3
+    assert [name for name, _ in lines] == ["vref_error_pct", "start_error_pct", "settle_us",
+                                           "overshoot_pct"] * 3
     assert [number for _, number in lines] == pytest.approx(
-        [0.05, 0.025, 6.5, 0.0125, 0.025, 9.5, -0.05, 100.0, 5.5], abs=1e-4)
+        [0.05, 0.025, 6.5, 2.4744, 0.0125, 0.025, 9.5, 1.2120, -0.05, 100.0, 5.5, -0.05], abs=1e-4)
+
+
+def test_main_enable_not_settled(capsys):
+    # the setting that ends outside its band still prints, with a failing wake-up time
+    assert settle.main(["enable", "--dir", str(SETTLE)]) == 0
+    output = capsys.readouterr().out
+    assert "note: setting 0.8 V: VREF still moving: ends at 0.79" in output
+    figures = figure_lines(output)
+    assert [number for name, number in figures if name == "settle_us"] == pytest.approx(
+        [6.5, FAILED_SETTLE_US, 7.5])
+    assert [number for name, number in figures if name == "overshoot_pct"] == pytest.approx(
+        [2.4744, -1.2870, 14.1667], abs=1e-4)
 
 
 def test_main_ramp(capsys):

@@ -43,7 +43,7 @@ The wake-up at typical, from `make wakeup` (bench `enable`, tt, schematic):
 
 ![wake-up at typical](doc/wakeup.png)
 
-The injector turns on when EN rises at 2 us, holds about 6 uA while VM is below VCMP, and turns off for good when VM crosses VCMP near 29 us. VREF is within 1% of its final value 35 to 40 us after EN, depending on the setting. Most of that time goes into the error amplifier slewing its compensation capacitor.
+The injector turns on when EN rises at 2 us, holds about 6 uA while VM is below VCMP, and turns off for good when VM crosses VCMP near 29 us. VREF is within 1% of its final value 35 to 40 us after EN, depending on the setting. Most of that time goes into the error amplifier slewing its compensation capacitor. For every setting `enable` also prints `overshoot_pct`, the highest VREF after the EN edge above its operating-point value in percent of that value, which no row judges.
 
 ## Ports
 
