@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 WAKEUP := build/wakeup
 
-.PHONY: all wakeup test pytest signoff lock clean headroom mismatch-groups crossings weak-state
+.PHONY: all wakeup test pytest signoff lock clean headroom mismatch-groups crossings startup-campaign weak-state
 
 all: wakeup
 
@@ -97,3 +97,19 @@ layout:
 # the picture of the drawn core in the README
 core-picture: layout
 	$(PYTHON) layout/plot_layout.py build/gds/charm_core.gds doc/core_layout.png --size 1000
+
+# start-up campaign by count: the 1.2 V setting from enable and from the 10 us ramp
+CAMPAIGN := build/records/startup_campaign
+CAMPAIGN_SAMPLES ?= 100
+CAMPAIGN_CORNERS := tt slow_cold fast_hot
+comma := ,
+space := $(subst ,, )
+startup-campaign: layout
+	rm -rf $(CAMPAIGN) && mkdir -p $(CAMPAIGN)
+	signoff sim bench/records.toml startup_enable startup_ramp --corner $(subst $(space),$(comma),$(CAMPAIGN_CORNERS)) \
+		--samples $(CAMPAIGN_SAMPLES) -j $(JOBS) --out $(CAMPAIGN)/run > $(CAMPAIGN)/sim.log 2>&1; echo "$$?" > $(CAMPAIGN)/status
+	{ echo "# Start-up campaign"; echo; \
+	  echo "Made by \`make startup-campaign\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench charm layout || echo ' with uncommitted changes'), from \`signoff sim bench/records.toml startup_enable startup_ramp --corner $(subst $(space),$(comma),$(CAMPAIGN_CORNERS)) --samples $(CAMPAIGN_SAMPLES) -j $(JOBS)\` (exit status $$(cat $(CAMPAIGN)/status)). The 1.2 V setting alone, with the core as drawn and extracted. Sample N runs with seed N. A start fails when VREF ends more than 1% from its operating point or OK does not rise exactly once and stay high."; echo; \
+	  $(PYTHON) -m charm.campaign $(CAMPAIGN)/run/spec/values.csv --rows campaign_enable campaign_ramp \
+		--corners $(CAMPAIGN_CORNERS) --samples $(CAMPAIGN_SAMPLES); echo; \
+	  echo "What signoff printed:"; echo; echo '```'; grep -v '^Not a sign-off' $(CAMPAIGN)/sim.log; echo '```'; } > runs/startup_campaign.md

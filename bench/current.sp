@@ -44,27 +44,21 @@ echo "idd_ua = $&idd_ua"
 * The save list must be given again after reset, because reset clears it.
 alterparam en_release=1
 reset
-save vdd#branch vddl#branch vref en @m.xdut.xcore.xij.msky130_fd_pr__pfet_g5v0d10v5[id]
+save vdd#branch vddl#branch vref en
 tran 10n 20u
-let injector = abs(@m.xdut.xcore.xij.msky130_fd_pr__pfet_g5v0d10v5[id])
 let supply = vdd#branch + vddl#branch
 let en_high = 9
 let vref_pd = 9
 meas tran en_high max v(en) from=0 to=20u
 meas tran vref_pd max v(vref) from=10u to=20u
 let ipd_run = -999
-let injector_run = -999
 meas tran ipd_run avg supply from=10u to=20u
-meas tran injector_run avg injector from=10u to=20u
 let ipd_ua = 9999
-let injector_pd_na = 9999
-if en_high lt 0.1 & vref_pd lt 0.1 & length(injector) gt 100
+if en_high lt 0.1 & vref_pd lt 0.1
   let ipd_ua = -1e6*ipd_run
-  let injector_pd_na = 1e9*injector_run
 else
   echo "current: not powered down, highest EN $&en_high V, highest VREF $&vref_pd V"
 end
 echo "ipd_ua = $&ipd_ua"
-echo "injector_pd_na = $&injector_pd_na"
 .endc
 .end

@@ -18,7 +18,10 @@ xdut vdd 0 vddl en sel1 sel0 vref ok charm
 cload vref 0 10p
 cok ok 0 50f
 
+* every setting, or only the one coded here (2 for 1.2 V, in the start-up campaign)
+.param only_code=-1
 .csparam vdd_level={vdd}
+.csparam only_code={only_code}
 .nodeset v(xdut.x)=0.65 v(xdut.y)=0.65 v(xdut.gate)={vdd-1.4} v(xdut.xcore.vm)=1.0
 
 .control
@@ -26,8 +29,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vref ok en xdut.xcore.vm xdut.xcore.vcmp xdut.x xdut.okh @m.xdut.xcore.xij.msky130_fd_pr__pfet_g5v0d10v5[id]
-foreach code 0 1 2
+save vref ok en xdut.xcore.vm xdut.xcore.vcmp xdut.x xdut.okh
+set codes = ( 0 1 2 )
+if only_code ge 0
+  set codes = ( $&only_code )
+end
+foreach code $codes
   let sel1_level = vdd_level*floor($code/2)
   let sel0_level = vdd_level*($code - 2*floor($code/2))
   alter vsel1 dc=$&sel1_level
@@ -47,8 +54,7 @@ foreach code 0 1 2
   op
   print vref xdut.okh > ref_{$setting}.txt
   tran 20n 102u
-  let injector = @m.xdut.xcore.xij.msky130_fd_pr__pfet_g5v0d10v5[id]
-  wrdata wave_{$setting}.txt vref ok en xdut.xcore.vm xdut.xcore.vcmp xdut.x injector
+  wrdata wave_{$setting}.txt vref ok en xdut.xcore.vm xdut.xcore.vcmp xdut.x xdut.okh
 end
 .endc
 .end

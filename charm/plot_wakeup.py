@@ -1,4 +1,4 @@
-"""Plot VREF, VM, VCMP and the injector current of one enable transient."""
+"""Plot VREF, VM, VCMP, OKH and OK of one enable transient."""
 
 import argparse
 import sys
@@ -20,7 +20,7 @@ def plot(wave_path, output, title):
         "VM": column(wave, "xdut.xcore.vm", wave_path),
         "VCMP": column(wave, "xdut.xcore.vcmp", wave_path),
     }
-    injector_ua = [i * 1e6 for i in column(wave, "injector", wave_path)]
+    okh = column(wave, "xdut.okh", wave_path)
     ok = column(wave, "ok", wave_path)
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8),
@@ -32,15 +32,12 @@ def plot(wave_path, output, title):
     upper.grid(True, alpha=0.3)
     upper.set_title(title)
 
-    injector_line, = lower.plot(time_us, injector_ua, color="tab:red", label="injector")
-    lower.set_ylabel("injector (uA)")
+    # the injector runs while OKH is low
+    lower.plot(time_us, okh, color="tab:red", label="OKH (injector off when high)")
+    lower.plot(time_us, ok, color="tab:gray", linestyle="--", label="OK")
+    lower.set_ylabel("V")
     lower.grid(True, alpha=0.3)
-    side = lower.twinx()
-    ok_line, = side.plot(time_us, ok, color="tab:gray", linestyle="--", label="OK")
-    side.set_ylabel("OK (V)")
-
-    # one legend for both axes, on the twin so that no trace hides it
-    side.legend(handles=[injector_line, ok_line], loc="center right")
+    lower.legend(loc="center right")
     lower.set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(output, dpi=90)

@@ -147,11 +147,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["enable", "ramp"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--settings", nargs="+", choices=list(SETTINGS), default=list(SETTINGS),
+                        help="settings that the run simulated (default: every one)")
     args = parser.parse_args(argv)
 
     folder = Path(args.dir)
     status = 0
-    for tag, nominal in SETTINGS.items():
+    for tag in args.settings:
+        nominal = SETTINGS[tag]
         try:
             figures, notes = wake_figures(folder / f"wave_{tag}.txt", folder / f"ref_{tag}.txt",
                                           nominal, args.bench == "enable")

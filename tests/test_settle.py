@@ -249,3 +249,16 @@ def test_main_garbled(tmp_path, capsys):
     assert "error: setting 0.8 V" in output.err
     assert [name for name, _ in figure_lines(output.out)].count("settle_us") == 2
     assert ("settle_us", 9.5) not in figure_lines(output.out)
+
+
+def test_main_one_setting(capsys):
+    # the start-up campaign simulates the 1.2 V setting alone
+    assert settle.main(["ramp", "--dir", str(RAMP), "--settings", "v1p2"]) == 0
+    lines = figure_lines(capsys.readouterr().out)
+    assert lines == [("vref_error_pct", pytest.approx(0.01, abs=1e-4)),
+                     ("start_error_pct", pytest.approx(100.0, abs=1e-4))]
+
+
+def test_main_one_setting_missing(tmp_path, capsys):
+    assert settle.main(["enable", "--dir", str(tmp_path), "--settings", "v1p2"]) != 0
+    assert "wave_v1p2.txt: no such file" in capsys.readouterr().err
