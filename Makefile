@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 WAKEUP := build/wakeup
 
-.PHONY: all wakeup test pytest signoff lock clean headroom mismatch-groups crossings startup-campaign weak-state
+.PHONY: all wakeup test pytest signoff lock clean headroom mismatch-groups crossings startup-campaign weak-state brownout-campaign
 
 all: wakeup
 
@@ -113,3 +113,21 @@ startup-campaign: layout
 	  $(PYTHON) -m charm.campaign $(CAMPAIGN)/run/spec/values.csv --rows campaign_enable campaign_ramp \
 		--corners $(CAMPAIGN_CORNERS) --samples $(CAMPAIGN_SAMPLES); echo; \
 	  echo "What signoff printed:"; echo; echo '```'; grep -v '^Not a sign-off' $(CAMPAIGN)/sim.log; echo '```'; } > runs/startup_campaign.md
+
+# brown-out campaign by sample: the 1 ms ramp and the 2 us dip to 0 V, 1.2 V setting
+BROWNOUT := build/records/brownout_campaign
+BROWNOUT_SAMPLES ?= 30
+BROWNOUT_CORNERS := tt slow_cold fast_hot
+BROWNOUT_ROWS := campaign_ok_below_trip campaign_fall_trip campaign_rise_trip campaign_hysteresis
+BROWNOUT_SIM := signoff sim bench/records.toml brownout_campaign --corner $(subst $(space),$(comma),$(BROWNOUT_CORNERS)) \
+	--samples $(BROWNOUT_SAMPLES) -j $(JOBS)
+brownout-campaign: layout
+	rm -rf $(BROWNOUT) && mkdir -p $(BROWNOUT)
+	$(BROWNOUT_SIM) --out $(BROWNOUT)/run > $(BROWNOUT)/sim.log 2>&1; echo "$$?" > $(BROWNOUT)/status
+	{ echo "# Brown-out campaign"; echo; \
+	  echo "Made by \`make brownout-campaign\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench charm layout || echo ' with uncommitted changes'), from \`$(BROWNOUT_SIM)\` (exit status $$(cat $(BROWNOUT)/status)). The 1.2 V setting, with the core as drawn and extracted. Every sample runs the 1 ms supply ramp and the 2 us dip to 0 V (\`only_campaign = 1\`), and sample N runs with seed N. The falling trip is VDD where UVOK falls below VDD/2 on the ramp. A run fails when OK stays high under it for longer than its row allows in either event, when the macro does not recover (1000 us), or when a trip point breaks its row in \`bench/records.toml\`."; echo; \
+	  $(PYTHON) -m charm.brownout --campaign $(BROWNOUT)/run/spec/values.csv --config bench/records.toml \
+		--rows $(BROWNOUT_ROWS) --corners $(BROWNOUT_CORNERS) --samples $(BROWNOUT_SAMPLES) || exit 1; echo; \
+	  echo "What signoff printed:"; echo; echo '```'; grep -v '^Not a sign-off' $(BROWNOUT)/sim.log; echo '```'; } \
+		> runs/brownout_campaign.md.new
+	mv runs/brownout_campaign.md.new runs/brownout_campaign.md

@@ -5,5 +5,6 @@ xbias VDD VSS ENA ENB VBP VBN charm_bias
 xea VDD VSS ENA ENB Y X GATE VBP VBN charm_ea
 xcore VDD VSS ENA ENB GATE VBP VBN X Y IOUT OKH charm_core
 xout VDD VSS ENA ENB IOUT SEL1 SEL0 VREF charm_out
-xlvldn VDD VDDL VSS OKH ENA OK charm_lvldn
+xuvlo VDD VSS ENA ENB VBP UVOK charm_uvlo
+xlvldn VDD VDDL VSS OKH UVOK ENA OK charm_lvldn
 .ends charm

@@ -1,18 +1,30 @@
-* charm_lvldn: OK level-down, OKH gated by ENA into the VDDL domain
-.subckt charm_lvldn VDD VDDL VSS OKH ENA OK
+* charm_lvldn: OK level-down, high only with OKH, UVOK and ENA all clearly high
+.subckt charm_lvldn VDD VDDL VSS OKH UVOK ENA OK
 
-* gate on VDDL
-* The VDD-level inputs only drive gates, so the PMOS are held off by a negative VSG and no level shifter is needed.
-xmnandp1 ok_n OKH VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnandp2 ok_n ENA VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnandn1 ok_n OKH stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnandn2 stack ENA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* AND3 on VDD
+xmandp1 okv_n OKH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmandp2 okv_n UVOK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmandp3 okv_n ENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmandn1 okv_n OKH and_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmandn2 and_1 UVOK and_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmandn3 and_2 ENA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmokvn okv okv_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmokvp okv okv_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* level detector
+* Below about 1 V of VDD its logic is undefined, so okv is read as high only
+* above two NMOS thresholds, which it cannot reach there. The follower feeds a
+* diode, and only the diode's mirror pulls ok_n down.
+xmdet VDD okv det VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.3 uA while OK is high
+xmdiode det det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpull ok_n det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; four times the diode
+
+* pull-up on VDDL
+* okv is at VDD when high, and VDD is then above VDDL, so the PMOS is off.
+xmup ok_n okv VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkeep ok_n OK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds OK low while the detector is off
 
 * output driver
 xmdrvn OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdrvp OK ok_n VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.4 V overdrive at VDDL 1.62 V, ss cold
-
-* estimated wire loads
-cwok_n ok_n VSS 10f
-cwstack stack VSS 5f
 .ends charm_lvldn
