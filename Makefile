@@ -13,7 +13,7 @@ all: wakeup
 wakeup: layout
 	signoff sim signoff/charm.toml enable --corner tt --samples 0 --out $(WAKEUP)
 	$(PYTHON) -m charm.plot_wakeup $(WAKEUP)/spec/enable/tt/wave_v1p2.txt doc/wakeup.png \
-		--title "CHARM wake-up, 1.2 V setting, tt, 27 C, 3.3 V (schematic)"
+		--title "CHARM wake-up, tt, 27 C, 3.3 V (core extracted)"
 
 test: pytest signoff
 
@@ -73,7 +73,7 @@ mismatch-groups:
 # each block's shortest bench once at the crossings of the specification's ranges, schematic
 CROSSINGS := build/records/crossings
 CROSSING_CORNERS := ss_hot_2v7 ff_hot_2v7 ss_cold_3v6 ss_cold_low_rc ff_hot_high_rc sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := lvlup bias loop margins psrr dc headroom enable ramp
+CROSSING_BENCHES := lvlup bias loop margins psrr dc headroom enable ramp uvlo
 crossings:
 	rm -rf $(CROSSINGS)
 	mkdir -p $(CROSSINGS)

@@ -13,16 +13,18 @@ xmokvp okv okv_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 
 * level detector
 * Below about 1 V of VDD its logic is undefined, so okv is read as high only
-* above two NMOS thresholds, which it cannot reach there. The follower feeds a
-* diode, and only the diode's mirror pulls ok_n down.
-xmdet VDD okv det VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.3 uA while OK is high
+* where the diode's mirror outpulls the weak pull-up on VDDL, at 1.9 to 2.2 V,
+* which is under every falling trip of the lockout.
+xmdet VDD okv det VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 0.4 to 0.6 uA while OK is high
 xmdiode det det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpull ok_n det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; four times the diode
+xmpull ok_n det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.36 l=4 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  ; eight times the diode
 
 * pull-up on VDDL
-* okv is at VDD when high, and VDD is then above VDDL, so the PMOS is off.
+* okv is at VDD when high, and VDD is then above VDDL, so xmup is off. The weak
+* pull-up is always on, so ok_n rises, and OK falls, once VDD is too low to
+* drive the detector, even where every VDD-side gate has lost its supply.
 xmup ok_n okv VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkeep ok_n OK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds OK low while the detector is off
+xmweak ok_n VSS VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 0.13 to 0.38 uA while OK is high
 
 * output driver
 xmdrvn OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

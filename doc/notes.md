@@ -33,3 +33,45 @@ A second review of the plan pointed out that VDD 3.6 V with VDDL 1.62 V at slow 
 ## Kit multiplier does not scale the bias current
 
 An early bias generator used `mult` on the kit's MOSFET subcircuits to set mirror ratios, and in ngspice the currents did not scale with it, so the ratios came out wrong. Every ratio is now made of whole devices or of widths, and no `m=` or `mult` is used on our own subcircuits.
+
+## Mirror legs set the untrimmed spread
+
+A group-at-a-time split of the `dc` spread at tt showed the X and Y legs giving 0.95% and the OUT leg 0.62% of the 1.13% sigma at VREF. The mirror units ran near 4.7 /V of gm/Id, and neither lever fitted the headroom alone. We put about 0.5 V of `res_high_po` degeneration under each mirror unit, tripled the gate area, and biased the cascodes from a replica leg, so the VDD-referred cascode bias follows the drop. The split at commit f17151a (`runs/mismatch_groups.md`) gives the X and Y legs 0.162% from degeneration and 0.122% from the units (0.20% together), the OUT leg 0.11%, and 0.339% for everything at once. The least saturation margin at 2.7 V on slow_cold is 165 mV (`runs/headroom.md`).
+
+## Short cascodes cut the DC PSRR
+
+With l = 2 um mirror cascodes, `psrr` gave 33.4 dB at slow_cold while X and Y held within 1 uV over VDD. The cascodes carried an impact-ionisation substrate current that grew with their drain voltage, and the X and Y cascodes see 0.4 V more than the OUT one, so the loop trimmed every leg and IOUT fell with VDD. The cascodes are now l = 4 um, and the cascode-bias diode l = 6 um to balance the headroom between slow_cold and the hot 2.7 V crossings.
+
+## EA output cascode starved at fast and hot
+
+The stacked w = 3, l = 20 EA loads needed 1.17 V, which left 26 mV across the output cascode `xpcb` at fast_hot and 62.5 dB of loop gain. The loads are now two stacked w = 12, l = 20 devices a side. The compensation capacitor is 45 by 45 um, down from 90 by 90, because the degenerated mirror has a quarter of the first cut's gm. The least margin at fast_hot is now 238 mV, on `xpca`.
+
+## EA offset over its budget
+
+The split gives the whole EA 0.29% against its budget of 0.25% (input pair 0.196%, folding sinks 0.168%, loads 0.130%). Three changes were tried. Nine stacked folding sinks would have cut their share, but left the EA output 198 mV short of saturation at fast_hot with 21 degrees of phase margin, so they were dropped. Three stacked w = 12, l = 20 loads gave 0.326% for the whole spread against 0.339%, at the cost of the headroom that DR11 needed. The input pair is already about 7200 um2 of gate. The EA stays 0.04% over its budget. The untrimmed 3 sigma row is a stretch row and is met at tt.
+
+## Wake-up overshoot
+
+The 1.2 V setting overshot by about 14% at tt in the wake-up plot, because the EA slews the mirror gates past the operating point while the output string's node is still charging. A 50 by 50 um MIM capacitor on IOUT, at the top of the output string, slows that node and cuts the overshoot. `enable` prints the overshoot of every setting as `overshoot_pct`.
+
+## Lockout trip moved with the comparator's offset
+
+The lockout compares two branches off a VDD divider, one into a single pnp and one through a PTAT resistor into eight, and the trip is where their currents cross. Near the trip the comparator sees only about a fiftieth of a change in VDD, because the branches load the divider's middle node, so each mV of offset moves the trip by about 30 mV, and a small pair would spread the trip far wider than the 2.3 to 2.55 V window. Six w = 10, l = 20 units a side and two w = 25, l = 20 load units bring it to 26 mV sigma. The strings were then set by scanning whole units at the three corners until the nominal trip was flat within 10 mV, and 30 samples a corner fall between 2.42 and 2.54 V.
+
+## Lockout glitched high as its bias started
+
+With a plain RC filter, UVOK went high for 2.4 us at VDD 2 V while the bias came up, because the comparator's output passed through the wrong state before the first stage had its current. The filter capacitor now charges only from a copy of the first stage's load current, so nothing charges it before that stage is biased and settled. It discharges through a wide NMOS, so a falling supply still drops UVOK at once.
+
+## OK stayed high through a dip to 1 V at slow_cold
+
+The first `brownout` run over the three corners (`signoff run signoff/charm.toml` at commit b555ad0) held OK high for the whole 50 us of the dip to 1 V at slow_cold. The level-down's pull-up PMOS is gated by the VDD-side AND, and with VDD at 1 V its gate sat too close to VDDL to turn it on at -40 C, while the detector was off and nothing else drove `ok_n`. A keeper gated by OK only held whichever state was there. The keeper is now an always-on weak PMOS from VDDL, and the detector's mirror is eight times its diode, so OK is high only while the detector outpulls it. On the level-down alone with its inputs tied to VDD, OK then falls at 2.19, 2.07 and 1.89 V at slow_cold, tt and fast_hot, under every falling trip of the lockout, and every dip to 1.8 V or less drops OK within 0.4 us of VDD passing the trip (`signoff sim signoff/charm.toml brownout`, three corners). The weak pull-up costs 0.13 to 0.38 uA from VDDL while OK is high, and nothing in power-down.
+
+## OK stays high too long below the falling trip
+
+The slow ramps and the shallow dip still leave OK high for several microseconds below the falling trip, which is the lockout comparator's own delay. Three changes were tried, each with `brownout` at tt or `bench/uvlo_fall.sp` on the lockout alone.
+
+1. The first comparator (0.5 uA tail) gave 12.7 us at tt, on the 50 us dip to 2.2 V. Its output o1 rested at 0.04 V with the w = 25, l = 20 loads in triode, whose channel hung about a picofarad on o1.
+2. A clamp NMOS from VDD to o1, gated by the diode side, keeps the loads out of triode, and the tail went from 0.5 to 2 uA. This gave 4.39 us at tt. Tails of 4 and 8 uA on the lockout alone cut the dip delay only from 4.4 to 3.4 and 2.9 us at tt.
+3. A divider of one fifth the resistance, to stiffen its middle node, left the ramp lag at 3.9 us and moved the dip delay from 4.41 to 4.07 us at tt, so it was not kept. Near the trip the comparator's input difference moves by about 5 mV for 190 mV of VDD whatever the divider, because it is set by the two branches.
+
+The best figure is the second change with the weak pull-up above: 3.35 us at fast_hot, 4.83 us at tt and 5.74 us at slow_cold (the 100 us ramp), against 1 us. The comparator's inputs take about 1.5 us to settle after a 100 ns step and at first move together by 0.2 V, so a faster first stage alone will not reach 1 us. A second, fast supply-drop path beside the comparator is needed. The row stays open in `signoff/pending`.
