@@ -73,6 +73,7 @@ lines = [
     mos('xmgain', 'o2', 'o1', 'VSS', 'VSS', 'n', 4, 1),
     mos('xmgainload', 'o2', 'VBP', 'VDD', 'VDD', 'p', 1, 8),
     mos('xmleak', 'o2', 'E1', 'VSS', 'VSS', 'n', 0.42, 20, 'nA-level pull-down while the bias is missing'),
+    mos('xmo2off', 'o2', 'ENB', 'VSS', 'VSS', 'n', 1, 0.5, 'o2 would float in power-down, with the inverter half on'),
     mos('xminv1n', 'n1', 'o2', 'VSS', 'VSS', 'n', 1, 1),
     mos('xminv1p', 'n1', 'o2', 'VDD', 'VDD', 'p', 2, 1),
     '',

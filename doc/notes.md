@@ -75,3 +75,11 @@ The slow ramps and the shallow dip still leave OK high for several microseconds 
 3. A divider of one fifth the resistance, to stiffen its middle node, left the ramp lag at 3.9 us and moved the dip delay from 4.41 to 4.07 us at tt, so it was not kept. Near the trip the comparator's input difference moves by about 5 mV for 190 mV of VDD whatever the divider, because it is set by the two branches.
 
 The best figure is the second change with the weak pull-up above: 3.35 us at fast_hot, 4.83 us at tt and 5.74 us at slow_cold (the 100 us ramp), against 1 us. The comparator's inputs take about 1.5 us to settle after a 100 ns step and at first move together by 0.2 V, so a faster first stage alone will not reach 1 us. A second, fast supply-drop path beside the comparator is needed. The row stays open in `signoff/pending`.
+
+## Lockout output stage floated in power-down
+
+One `margins` sample (tt, -40 C, sample 20) of the run at commit 125545d stopped with R2 taking 1.08 of the X leg. Its power-down operating point, reached only by ngspice's transient fallback, drew 25 uA from VDD. The lockout's second-stage output o2 has only bias-fed and input-gated devices on it, so with the bias off it floated, here at 1.47 V, with the next inverter half on. An NMOS gated by ENB now holds o2 low in power-down, and the same operating point then draws 0.3 nA and gives a share of 0.66 like its neighbours.
+
+## Planted threshold fault lost its target on the extracted core
+
+The planted fault that put the threshold source's gate on VBN patched only the schematic. Once every row ran on the extracted core, the layout no longer matched the patched schematic, the core's inner nets lost their names, and all 180 `margins` runs of the fault failed to read them, which is a crash and not a catch. A fault on the core must be made in the layout script as well. VBN has no lane in the channel beside the threshold source, so the planted slip now puts the gate on the cascode bias VBPC, which runs there, in both the schematic and the layout script. On its own at tt it gives a normal margin of -927 mV.
