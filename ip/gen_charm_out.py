@@ -4,22 +4,14 @@ import sys
 
 from pathlib import Path
 
+from spice_lines import chain, inverter, mos
+
 UNITS = int(sys.argv[1]) if len(sys.argv) > 1 else 16
 TARGET = sys.argv[2] if len(sys.argv) > 2 else str(Path(__file__).with_name('charm_out.spice'))
 
 
-def mos(name, drain, gate, source, body, kind, w, l, note=''):
-    area = round(w * 0.29, 4)
-    perimeter = round(2 * (w + 0.29), 4)
-    line = (f'{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}fet_g5v0d10v5 '
-            f'w={w} l={l} ad={area} as={area} pd={perimeter} ps={perimeter}')
-    return line + (f'  ; {note}' if note else '')
-
-
 def segment(label, top, bottom):
-    nodes = [top] + [f'{label}_{i}' for i in range(1, UNITS)] + [bottom]
-    return [f'xr{label}{i + 1} {nodes[i]} {nodes[i + 1]} VSS sky130_fd_pr__res_high_po w=1 l=20'
-            for i in range(UNITS)]
+    return chain(label, top, bottom, UNITS, 'sky130_fd_pr__res_high_po w=1 l=20')
 
 
 lines = [
@@ -32,18 +24,15 @@ lines = [
     *segment('lower', 'tap_low', 'VSS'),
     '',
     '* strap inverters',
-    mos('xmsel1n', 'sel1_n', 'SEL1', 'VSS', 'VSS', 'n', 1, 0.5),
-    mos('xmsel1p', 'sel1_n', 'SEL1', 'VDD', 'VDD', 'p', 2, 0.5),
-    mos('xmsel0n', 'sel0_n', 'SEL0', 'VSS', 'VSS', 'n', 1, 0.5),
-    mos('xmsel0p', 'sel0_n', 'SEL0', 'VDD', 'VDD', 'p', 2, 0.5),
+    *inverter('xmsel1', 'sel1_n', 'SEL1', 1, 2, 0.5),
+    *inverter('xmsel0', 'sel0_n', 'SEL0', 1, 2, 0.5),
     '',
     '* top tap decode (ENA and SEL1)',
     mos('xmtopna', 'top_n', 'ENA', 'top_s', 'VSS', 'n', 2, 0.5),
     mos('xmtopnb', 'top_s', 'SEL1', 'VSS', 'VSS', 'n', 2, 0.5),
     mos('xmtoppa', 'top_n', 'ENA', 'VDD', 'VDD', 'p', 2, 0.5),
     mos('xmtoppb', 'top_n', 'SEL1', 'VDD', 'VDD', 'p', 2, 0.5),
-    mos('xmtopin', 'top', 'top_n', 'VSS', 'VSS', 'n', 1, 0.5),
-    mos('xmtopip', 'top', 'top_n', 'VDD', 'VDD', 'p', 2, 0.5),
+    *inverter('xmtopi', 'top', 'top_n', 1, 2, 0.5),
     '',
     '* middle tap decode (ENA, not SEL1, SEL0)',
     mos('xmmidna', 'mid_n', 'ENA', 'mid_s1', 'VSS', 'n', 2, 0.5),
@@ -52,8 +41,7 @@ lines = [
     mos('xmmidpa', 'mid_n', 'ENA', 'VDD', 'VDD', 'p', 2, 0.5),
     mos('xmmidpb', 'mid_n', 'sel1_n', 'VDD', 'VDD', 'p', 2, 0.5),
     mos('xmmidpc', 'mid_n', 'SEL0', 'VDD', 'VDD', 'p', 2, 0.5),
-    mos('xmmidin', 'mid', 'mid_n', 'VSS', 'VSS', 'n', 1, 0.5),
-    mos('xmmidip', 'mid', 'mid_n', 'VDD', 'VDD', 'p', 2, 0.5),
+    *inverter('xmmidi', 'mid', 'mid_n', 1, 2, 0.5),
     '',
     '* low tap decode (ENA, not SEL1, not SEL0)',
     mos('xmlowna', 'low_n', 'ENA', 'low_s1', 'VSS', 'n', 2, 0.5),
@@ -62,8 +50,7 @@ lines = [
     mos('xmlowpa', 'low_n', 'ENA', 'VDD', 'VDD', 'p', 2, 0.5),
     mos('xmlowpb', 'low_n', 'sel1_n', 'VDD', 'VDD', 'p', 2, 0.5),
     mos('xmlowpc', 'low_n', 'sel0_n', 'VDD', 'VDD', 'p', 2, 0.5),
-    mos('xmlowin', 'low', 'low_n', 'VSS', 'VSS', 'n', 1, 0.5),
-    mos('xmlowip', 'low', 'low_n', 'VDD', 'VDD', 'p', 2, 0.5),
+    *inverter('xmlowi', 'low', 'low_n', 1, 2, 0.5),
     '',
     '* tap switches',
     '* The NMOS carries the 1.2 V tap alone at slow and cold, where the PMOS has no overdrive left.',

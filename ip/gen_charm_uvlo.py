@@ -4,6 +4,8 @@ import sys
 
 from pathlib import Path
 
+from spice_lines import chain, inverter, mos
+
 TARGET = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).with_name('charm_uvlo.spice'))
 
 UNIT = 'sky130_fd_pr__res_high_po w=0.35 l=100'
@@ -16,18 +18,8 @@ BRANCH_UNITS = 4
 PTAT_UNITS = 2
 
 
-def mos(name, drain, gate, source, body, kind, w, l, note=''):
-    area = round(w * 0.29, 4)
-    perimeter = round(2 * (w + 0.29), 4)
-    line = (f'{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}fet_g5v0d10v5 '
-            f'w={w} l={l} ad={area} as={area} pd={perimeter} ps={perimeter}')
-    return line + (f'  ; {note}' if note else '')
-
-
 def string(label, top, bottom, units, first=1):
-    nodes = [top] + [f'{label}_{index}' for index in range(first, first + units - 1)] + [bottom]
-    return [f'xr{label}{index + first} {nodes[index]} {nodes[index + 1]} VSS {UNIT}'
-            for index in range(units)]
+    return chain(label, top, bottom, units, UNIT, first)
 
 
 lines = [
@@ -74,8 +66,7 @@ lines = [
     mos('xmgainload', 'o2', 'VBP', 'VDD', 'VDD', 'p', 1, 8),
     mos('xmleak', 'o2', 'E1', 'VSS', 'VSS', 'n', 0.42, 20, 'nA-level pull-down while the bias is missing'),
     mos('xmo2off', 'o2', 'ENB', 'VSS', 'VSS', 'n', 1, 0.5, 'o2 would float in power-down, with the inverter half on'),
-    mos('xminv1n', 'n1', 'o2', 'VSS', 'VSS', 'n', 1, 1),
-    mos('xminv1p', 'n1', 'o2', 'VDD', 'VDD', 'p', 2, 1),
+    *inverter('xminv1', 'n1', 'o2', 1, 2, 1),
     '',
     '* rising filter',
     '* The filter node charges from a copy of the first stage\'s load current, so',
@@ -91,10 +82,8 @@ lines = [
     'xcf f VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=25',
     '',
     '* output',
-    mos('xminv2n', 'uvok_b', 'f', 'VSS', 'VSS', 'n', 1, 1),
-    mos('xminv2p', 'uvok_b', 'f', 'VDD', 'VDD', 'p', 2, 1),
-    mos('xminv3n', 'UVOK', 'uvok_b', 'VSS', 'VSS', 'n', 1, 0.5),
-    mos('xminv3p', 'UVOK', 'uvok_b', 'VDD', 'VDD', 'p', 2, 0.5),
+    *inverter('xminv2', 'uvok_b', 'f', 1, 2, 1),
+    *inverter('xminv3', 'UVOK', 'uvok_b', 1, 2, 0.5),
     '.ends charm_uvlo',
 ]
 
