@@ -13,7 +13,7 @@ all: wakeup
 wakeup: layout
 	signoff sim signoff/charm.toml enable --corner tt --samples 0 --out $(WAKEUP)
 	$(PYTHON) -m charm.plot_wakeup $(WAKEUP)/spec/enable/tt/wave_v1p2.txt doc/wakeup.png \
-		--title "CHARM wake-up, tt, 27 C, 3.3 V (core extracted)"
+		--title "CHARM wake-up, 1.2 V setting, tt, 27 C, 3.3 V (core extracted)"
 
 test: pytest signoff
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice, by reading only. The first review gave findings DR1 to DR8, and a second one two more cases (S1 and S2). The table keeps, for each, the failing case as found, its severity, the fix that went into the plan or the circuit, and the bench or run that covers it now. Figures are from the schematic ``signoff run signoff/charm.toml`` recorded in ``runs/signoff_first_cut.md`` unless another run is named.
+The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and two more cases (S1 and S2). The first-cut circuit was then reviewed with simulations (DR9 to DR15), and the plan revised for it was read once more (DR16 to DR20). The table keeps, for each finding, the failing case as found, its severity, the fix that went into the plan or the circuit, and the bench or run that covers it now. Figures for DR1 to DR8, S1 and S2 are from the first cut's schematic ``signoff run signoff/charm.toml`` in ``runs/signoff_first_cut.md``. Figures for DR9 onwards are from ``signoff run signoff/charm.toml`` at commit ebdd86b with ``charm_core`` extracted from its layout (``runs/signoff_extracted.md``), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was reviewed twice, by reading only. The first review gave findings DR1
      - Miller compensation to ground couples supply ripple into the mirrors. Under the 10 MHz square wave VM could fall through VCMP and OK toggle.
      - serious
      - Compensation from the mirror gates to VDD, cascode bias referred to VDD, and VM filtered by RM with a MIM capacitor (about 1.2 us).
-     - ``psrr``: 100 kHz is met (37.7 dB worst), but DC misses at slow_cold (33.4 dB against 45 dB) and is listed in ``signoff/pending``. ``ripple``: 1.73 mV peak and no OK edge at any corner. ``loop``: 62.3 degrees worst.
+     - ``psrr``: 100 kHz is met (37.7 dB worst), but DC missed at slow_cold in the first cut (33.4 dB against 45 dB), until DR10 was fixed. ``ripple``: 1.73 mV peak and no OK edge at any corner. ``loop``: 62.3 degrees worst. With the core extracted (DR9 onwards), the DC PSRR is 73.9 dB and the ripple peak 9.97 mV at slow_cold, so the stretch row on the disturbance is now missed, while OK still has no edge.
    * - DR5
      - The EA offset alone would use the 1.5% budget for 3 sigma at gain 11.
      - serious
      - Budget split at gain 11, large EA input pair, 80 dB EA gain.
-     - ``dc`` with 30 samples at tt: 3 sigma reaches -3.68%, so the stretch row is missed and the budget is not yet held. The EA's loop gain is 62.5 dB at fast_hot (``loop``), under the 80 dB of the budget. Both are open with the mismatch work.
+     - ``dc`` with 30 samples at tt: 3 sigma reached -3.68% in the first cut. After DR9 it is -1.13%, inside the 1.5% stretch row. The EA's own share is 0.29% sigma against its 0.25% budget (``runs/mismatch_groups.md``, schematic), see DR9.
    * - DR6
      - OK passes a two-flop synchroniser, so READY falls late and a short OK dip can be missed.
      - minor
@@ -62,3 +62,63 @@ The plan was reviewed twice, by reading only. The first review gave findings DR1
      - serious
      - The settling script scores a start as failed unless OK rises once, never falls and is high at the end. ``ripple`` counts OK edges under the square wave, judged by the gating row ``ripple_ok_edges``.
      - ``enable`` and ``ramp`` (start-up rows), ``ripple`` (0 edges at every corner). The READY half waits for the sequencer and is listed in ``signoff/pending``.
+   * - DR9
+     - The X and Y mirror legs give 0.95% and the OUT leg 0.62% of the 1.13% sigma at VREF (tt, 30 samples), against a budget that left X and Y out.
+     - serious
+     - About 0.5 V of ``res_high_po`` degeneration under every mirror unit with three times the gate area, and the VDD-referred cascode bias from a replica leg.
+     - ``runs/mismatch_groups.md`` (``make mismatch-groups``, commit f17151a, schematic, tt, 30 seeds a group): X and Y legs 0.162% from degeneration and 0.122% from the units (0.20% together, on budget), OUT leg 0.11% (budget 0.15%), the whole EA 0.29% against its 0.25% budget, 0.339% with every group at once. The two EA changes that were tried are in the design notes, and neither holds the EA budget. ``dc``: ``vref_3sigma`` -1.13% at tt, met as a stretch row.
+   * - DR10
+     - Impact ionisation in the l = 2 um mirror cascodes cuts the DC PSRR to 33.4 dB at slow_cold and makes VREF 1% low there.
+     - serious
+     - Cascodes at l = 4 um, cascode-bias diode at l = 6 um.
+     - ``psrr``: ``psrr_dc`` 73.9 dB worst (slow_cold), 96.3 dB at tt and 91.4 dB at fast_hot; its pending row is removed. ``vref_corners`` -0.69% worst (fast_hot). Crossings (``runs/crossings.md``, schematic): 65.7 dB worst (sf_hot).
+   * - DR11
+     - At fast_hot the EA output cascode ``xpcb`` has 26 mV across it and the loop gain falls to 62.5 dB.
+     - serious
+     - EA loads two stacked w = 12, l = 20 devices a side, compensation capacitor 45 by 45 um.
+     - ``runs/headroom.md`` (``make headroom``, schematic): least margin 238 mV at fast_hot (``xpca``) and 165 mV at slow_cold at 2.7 V. ``loop`` prints the gain beside the phase margin: 85.8 dB at tt and 87.0 dB at fast_hot, but 75.5 dB at slow_cold, where the degenerated mirror's lower gm costs loop gain. So the 80 dB is not held at slow_cold, no row judges it, and its DC cost is inside ``vref_corners``. Phase margin 65.3 degrees worst (fast_hot).
+   * - DR12
+     - OK reads high with the core off near VDD 1 V at slow_cold, rises long before VREF is within 1% at tt, and stays high through a dip to 1 V.
+     - serious
+     - The lockout ``charm_uvlo`` (bandgap comparator with hysteresis, filtered on rising) gates OK in ``charm_lvldn``, whose VDD-side AND is read only above a level detector at 1.9 to 2.2 V with an always-on weak pull-up on VDDL.
+     - ``uvlo`` rows: rising trip 2.42 to 2.54 V over 30 samples at each corner, hysteresis 111 mV or more. ``brownout`` at the three corners: every dip to 1.8 V or less drops OK within 0.4 us, but the 100 us and 1 ms ramps and the dip to 2.2 V leave OK high for up to 5.74 us below the falling trip (slow_cold) against 1 us. ``brownout_ok_high`` is in ``signoff/pending`` with three recorded attempts in the design notes. ``ripple_ok_edges``: 0 at every corner. ``runs/brownout_campaign.md`` (30 samples a corner, the 1 ms ramp and the 2 us dip to 0 V): OK is high for at most 0.11 us below the trip found on that ramp, and 22 of 90 rising trips on the 1 ms ramp are above 2.55 V because of the rising filter's delay, which the record lists as failures.
+   * - DR13
+     - The fault copy used a fixed R2/R1 ratio, so a sample's own resistor mismatch never entered it.
+     - minor
+     - ``margins`` takes both currents of the ratio from the same sample, by forcing X through the X port with the macro powered down.
+     - ``margins`` rows: normal margin 166 mV and fault margin 149 mV worst over 30 samples a corner at both temperature ends. ``runs/weak_state_probe.md`` (``make weak-state``, schematic): in an offset-held weak state VM is 251 mV or more under the bound at every corner.
+   * - DR14
+     - ``loop`` printed without checking the state, ``current`` left out the VDDL share, and ``settle`` dropped a failing wake-up figure.
+     - minor
+     - Each bench checks its state and prints a failing figure when the state is wrong.
+     - The benches themselves, with their pytest cases (``tests/test_settle.py`` and the others). ``current`` counts VDDL: 32.9 uA at tt.
+   * - DR15
+     - The 1.2 V setting overshoots by about 14% at tt in the wake-up plot.
+     - minor
+     - A 50 by 50 um MIM capacitor on IOUT at the top of the output string.
+     - ``enable`` prints ``overshoot_pct`` for each setting: at tt 16.7%, 8.9% and 1.5% for the 0.4, 0.8 and 1.2 V settings, and 18.0%, 12.3% and 6.5% at slow_cold. No row judges it, and the README gives it.
+   * - DR16
+     - Neither degeneration nor a low gm/Id alone fits the mirror's headroom at 2.7 V, slow_cold.
+     - serious
+     - Both levers combined, as in DR9.
+     - ``runs/headroom.md``: every mirror and cascode device keeps 165 mV or more above its saturation edge at 2.7 V on slow_cold. Crossings: 152 mV least (sf_cold).
+   * - DR17
+     - A VBE-derived lockout threshold spreads from 1.56 to 3.0 V over temperature.
+     - serious
+     - A comparator of two pnp branches (1 and 8 units) off a VDD divider, which trips where D is a bandgap voltage. Its strings were set by scanning whole units at the three corners.
+     - ``uvlo_rise`` with 30 samples at every corner: 2.42 to 2.54 V, 14 mV inside the top of the window at the worst sample. Crossings (``runs/crossings.md``, schematic): 2.46 to 2.50 V at the nominal sample.
+   * - DR18
+     - The lockout would draw about 2 uA in power-down.
+     - serious
+     - A head switch opened by ENB on the divider, the comparator and its load fed from the bias that ENA gates, and ENB holding the filter and the second stage low.
+     - ``powerdown_current`` 0.0103 uA at fast_hot. A floating second stage in power-down, found by one ``margins`` sample, is in the design notes.
+   * - DR19
+     - A 1 us filter would leave OK high for about 1.6 us below the falling trip on a dip to 2.2 V.
+     - serious
+     - The filter acts on rising only. It charges from a copy of the comparator's load current and discharges through a wide NMOS.
+     - ``brownout``: the filter is not the limit, the comparator is (DR12), and the row stays pending. ``ripple_ok_edges``: 0 at every corner; the highest falling trip over the samples is 2.42 V.
+   * - DR20
+     - Whole-macro slow ramps at the ``enable`` step would add about 66 CPU minutes.
+     - serious
+     - Trip points from the short ``uvlo`` bench with samples. ``brownout`` runs at the nominal sample with 2000 steps an event, and the many-sample ramps are the ``brownout-campaign`` make target.
+     - ``runs/signoff_extracted.md``: the spec rows take 722 s and the planted fault 310 s on 8 cores. The CI time is in DR8 and the README.

@@ -48,7 +48,7 @@ The stacked w = 3, l = 20 EA loads needed 1.17 V, which left 26 mV across the ou
 
 ## EA offset over its budget
 
-The split gives the whole EA 0.29% against its budget of 0.25% (input pair 0.196%, folding sinks 0.168%, loads 0.130%). Three changes were tried. Nine stacked folding sinks would have cut their share, but left the EA output 198 mV short of saturation at fast_hot with 21 degrees of phase margin, so they were dropped. Three stacked w = 12, l = 20 loads gave 0.326% for the whole spread against 0.339%, at the cost of the headroom that DR11 needed. The input pair is already about 7200 um2 of gate. The EA stays 0.04% over its budget. The untrimmed 3 sigma row is a stretch row and is met at tt.
+The split gives the whole EA 0.29% against its budget of 0.25% (input pair 0.196%, folding sinks 0.168%, loads 0.130%). Two changes were tried. Nine stacked folding sinks would have cut their share, but left the EA output 198 mV short of saturation at fast_hot with 21 degrees of phase margin, so they were dropped. Three stacked w = 12, l = 20 loads gave 0.326% for the whole spread against 0.339%, and were not kept. The input pair is already about 7200 um2 of gate. The EA stays 0.04% over its budget. No row judges the budget itself, and the untrimmed 3 sigma row, a stretch row, is met at tt (-1.13%).
 
 ## Wake-up overshoot
 
@@ -74,7 +74,7 @@ The slow ramps and the shallow dip still leave OK high for several microseconds 
 2. A clamp NMOS from VDD to o1, gated by the diode side, keeps the loads out of triode, and the tail went from 0.5 to 2 uA. This gave 4.39 us at tt. Tails of 4 and 8 uA on the lockout alone cut the dip delay only from 4.4 to 3.4 and 2.9 us at tt.
 3. A divider of one fifth the resistance, to stiffen its middle node, left the ramp lag at 3.9 us and moved the dip delay from 4.41 to 4.07 us at tt, so it was not kept. Near the trip the comparator's input difference moves by about 5 mV for 190 mV of VDD whatever the divider, because it is set by the two branches.
 
-The best figure is the second change with the weak pull-up above: 3.35 us at fast_hot, 4.83 us at tt and 5.74 us at slow_cold (the 100 us ramp), against 1 us. The comparator's inputs take about 1.5 us to settle after a 100 ns step and at first move together by 0.2 V, so a faster first stage alone will not reach 1 us. A second, fast supply-drop path beside the comparator is needed. The row stays open in `signoff/pending`.
+The best figure is the second change with the weak pull-up above: 3.35 us at fast_hot, 4.83 us at tt and 5.74 us at slow_cold (the 100 us ramp), against 1 us. The comparator's inputs take about 1.5 us to settle after a 100 ns step and at first move together by 0.2 V, so a faster first stage alone will not reach 1 us. For the next design we worked out what the ramps need. On a ramp the comparator's output node integrates a difference current that grows with time, so its lag in VDD grows as the square root of the ramp rate. To keep the 1 ms ramp within 1 us of the 10 ms ramp, the first stage must turn each volt of VDD into about 57 uA of difference current for every 200 fF and 1 V of swing at its output, where this comparator gives under 1 uA/V (125 nA for the 160 mV dip below the trip). A Brokaw comparator on the kit's npn (two devices at 1:8 with their bases on the divider) gives the same transconductance per microamp, so it needs either about 10 uA or a low-impedance first stage that feeds a second gain stage with a small swing. The row stays open in `signoff/pending`.
 
 ## Lockout output stage floated in power-down
 
