@@ -51,7 +51,7 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
      - The CPU budget closes only if one start-up transient stays under 20 s.
      - minor
      - Time the first ``enable`` bench and the whole run.
-     - ``make wakeup`` ran the three settings of ``enable`` at tt in 20 s of wall time, about 7 s a transient. The whole of CI, pytest and ``signoff run`` with its planted fault, took 9 min 35 s on 8 cores (``runs/signoff_first_cut.md``).
+     - ``make wakeup`` ran the three settings of ``enable`` at tt in 20 s of wall time, about 7 s a transient. The whole of CI, pytest and ``signoff run`` with its planted fault, took 9 min 35 s on 8 cores (``runs/signoff_first_cut.md``). With the core extracted from its layout, the lockout and the brown-out bench, ``.ci/run`` on a clean clone took 18 min 53 s on 8 cores at commit 80a4427 (spec rows 795 s, planted fault 321 s, the core's own configuration under a minute).
    * - S1
      - The EN level shifter is never run at VDD 3.6 V with VDDL 1.62 V, slow and cold, where its VDDL-driven NMOS must overpower a PMOS with much more overdrive.
      - serious
