@@ -56,7 +56,7 @@ The injector turns on when EN rises at 2 us, holds a few microamps while VM is b
 
 OK is high only while the core reports the normal state, EN is high and the lockout `charm_uvlo` sees VDD above its trip. The lockout compares the currents of two pnp branches off a VDD divider, so it trips where the divider's middle node is a bandgap voltage. UVOK rises at 2.42 to 2.54 V over 30 samples at each corner, after a filter of some microseconds, and falls about 110 mV lower without a filter. It is low while its bias is missing and in power-down. The level-down `charm_lvldn` passes the VDD-side AND of OKH, UVOK and ENA to OK only while VDD is above a level detector at 1.9 to 2.2 V, so OK is low for every VDD below that, down to 0 V, even where the VDD-side logic has lost its supply.
 
-The `brownout` bench runs the whole macro through supply ramps of 10 us to 10 ms and dips to 2.2, 1.8, 1.0 and 0 V. Every dip to 1.8 V or less drops OK within 0.4 us of VDD passing the falling trip. The slower ramps and the dip to 2.2 V are left to the lockout's comparator, whose delay of 3 to 6 us misses the 1 us row. The design notes keep the three attempts.
+The `brownout` bench runs the whole macro through supply ramps of 10 us to 10 ms and dips to 2.2, 1.8, 1.0 and 0 V. Every dip to 1.8 V or less drops OK within 0.4 us of VDD passing the falling trip. The slower ramps and the dip to 2.2 V are left to the lockout's comparator, whose delay of 3 to 6 us misses the 1 us row. The design notes keep the four attempts.
 
 ## Core layout
 
@@ -121,4 +121,4 @@ The start-up campaign has no failure in 600 runs. The brown-out campaign judges 
 
 ## Open items
 
-`signoff/pending` lists every row that still fails and every part not built yet, and `make test` prints it. Today that is the time OK stays high below the lockout's falling trip (5.74 us against 1 us, three attempts recorded in `doc/notes.md`), the model, the sequencer with its bench and flow, READY in the enable bench, and the planted faults for the model and the logic. The stretch row on the supply disturbance is missed (9.97 mV against 5 mV at slow_cold), and as a stretch row it gates nothing. The EA's share of the VREF spread is 0.29% sigma against its 0.25% budget, which no row judges, and the loop gain is 75.5 dB at slow_cold against the 80 dB that the plan budgets.
+`signoff/pending` lists every row that still fails and every part not built yet, and `make test` prints it. Today that is the time OK stays high below the lockout's falling trip (5.74 us against 1 us, four attempts recorded in `doc/notes.md`), the model, the sequencer with its bench and flow, READY in the enable bench, and the planted faults for the model and the logic. The stretch row on the supply disturbance is missed (9.97 mV against 5 mV at slow_cold), and as a stretch row it gates nothing. The EA's share of the VREF spread is 0.29% sigma against its 0.25% budget, which no row judges, and the loop gain is 75.5 dB at slow_cold against the 80 dB that the plan budgets.
