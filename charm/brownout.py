@@ -114,13 +114,14 @@ def trips(event):
 def judge(event, fall_trip):
     """Longest time OK is high below the trip, in us, and why the event fails, if it does."""
     below = [fall_trip - level for level in event.vdd]
-    high_us = longest_overlap(event.times, event.ok_margin(), below) * 1e6
+    ok_margin = event.ok_margin()
+    high_us = longest_overlap(event.times, ok_margin, below) * 1e6
 
     problems = []
     before = event.start_index
-    if event.ok_margin()[before] <= 0:
+    if ok_margin[before] <= 0:
         problems.append(f"OK is low before the event ({event.ok[before]:.3g} V)")
-    if event.ok_margin()[-1] <= 0:
+    if ok_margin[-1] <= 0:
         problems.append(f"OK is low at the end ({event.ok[-1]:.3g} V)")
     vref_before = event.vref[before]
     if vref_before <= 0:

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from charm.waveform import WaveformError
+from charm.waveform import WaveformError, corner_runs
 
 HEADER = ["device", "vds_v", "vdsat_v", "margin_mv"]
 
@@ -66,14 +66,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="CORNER=PATH to a headroom.txt")
     args = parser.parse_args(argv)
-    corners = {}
     try:
-        for run in args.runs:
-            corner, separator, path = run.partition("=")
-            if not separator or not corner:
-                raise WaveformError(f"'{run}' is not CORNER=PATH")
-            corners[corner] = read_margins(path)
-        print(table(corners))
+        runs = corner_runs(args.runs, "PATH")
+        print(table({corner: read_margins(path) for corner, path in runs.items()}))
     except WaveformError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from charm.waveform import (WaveformError, column, crossings, interpolate, read_table,
+from charm.waveform import (WaveformError, column, corner_runs, crossings, interpolate, read_table,
                             read_values, rising_sweep, value)
 
 OPERATING_POINT = ["vdd", "vm", "vcmp", "cout"]
@@ -197,13 +197,8 @@ def weak_state_main(args):
             _, figures = read_weak_state(Path(args.dir))
             print_figures(figures)
             return 0
-        corners = {}
-        for run in args.runs:
-            corner, separator, folder = run.partition("=")
-            if not separator or not corner:
-                raise WaveformError(f"'{run}' is not CORNER=FOLDER")
-            corners[corner] = read_weak_state(Path(folder))
-        print(weak_state_table(corners))
+        runs = corner_runs(args.runs, "FOLDER")
+        print(weak_state_table({corner: read_weak_state(Path(folder)) for corner, folder in runs.items()}))
     except WaveformError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

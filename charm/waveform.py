@@ -111,3 +111,14 @@ def value(values, name, path="values"):
         return values[name]
     except KeyError:
         raise WaveformError(f"{path}: no value '{name}' (has {', '.join(values)})") from None
+
+
+def corner_runs(runs, kind):
+    """{corner: path} from CORNER=PATH arguments, kind naming the path in the error."""
+    corners = {}
+    for run in runs:
+        corner, separator, path = run.partition("=")
+        if not separator or not corner:
+            raise WaveformError(f"'{run}' is not CORNER={kind}")
+        corners[corner] = path
+    return corners
