@@ -50,13 +50,13 @@ The wake-up at typical, from `make wakeup` (bench `enable`, tt, core extracted):
 
 ![wake-up at typical](doc/wakeup.png)
 
-The injector turns on when EN rises at 2 us, holds a few microamps while VM is below VCMP, and turns off for good when VM crosses VCMP. VREF is within 1% of its final value 41 to 46 us after EN at tt, depending on the setting. Most of that time goes into the error amplifier slewing its compensation capacitor. For every setting `enable` also prints `overshoot_pct`, the highest VREF after the EN edge above its operating-point value, in percent of that value. No row judges it. At tt it is 16.7%, 8.9% and 1.5% for the 0.4, 0.8 and 1.2 V settings, and at slow_cold 18.0%, 12.3% and 6.5%.
+The injector turns on when EN rises at 2 us, holds a few microamps while VM is below VCMP, and turns off for good when VM crosses VCMP. VREF is within 1% of its final value 41 to 46 us after EN at tt, depending on the setting. Most of that time goes into the error amplifier slewing its compensation capacitor. For every setting `enable` also prints `overshoot_pct` (figures here from the same sign-off run at ebdd86b, core extracted), the highest VREF after the EN edge above its operating-point value, in percent of that value. No row judges it. At tt it is 16.7%, 8.9% and 1.5% for the 0.4, 0.8 and 1.2 V settings, and at slow_cold 18.0%, 12.3% and 6.5%.
 
 ## Lockout
 
-OK is high only while the core reports the normal state, EN is high and the lockout `charm_uvlo` sees VDD above its trip. The lockout compares the currents of two pnp branches off a VDD divider, so it trips where the divider's middle node is a bandgap voltage. UVOK rises at 2.42 to 2.54 V over 30 samples at each corner, after a filter of some microseconds, and falls about 110 mV lower without a filter. It is low while its bias is missing and in power-down. The level-down `charm_lvldn` passes the VDD-side AND of OKH, UVOK and ENA to OK only while VDD is above a level detector at 1.9 to 2.2 V, so OK is low for every VDD below that, down to 0 V, even where the VDD-side logic has lost its supply.
+OK is high only while the core reports the normal state, EN is high and the lockout `charm_uvlo` sees VDD above its trip. The lockout compares the currents of two pnp branches off a VDD divider, so it trips where the divider's middle node is a bandgap voltage. UVOK rises at 2.42 to 2.54 V over 30 samples at each corner, after a filter of some microseconds, and falls about 110 mV lower without a filter. It is low while its bias is missing and in power-down. The level-down `charm_lvldn` passes the VDD-side AND of OKH, UVOK and ENA to OK only while VDD is above a level detector at 1.9 to 2.2 V (slow_cold to fast_hot, from an ngspice deck on the level-down alone with its inputs tied to VDD, described in the design notes), so OK is low for every VDD below that, down to 0 V, even where the VDD-side logic has lost its supply.
 
-The `brownout` bench runs the whole macro through supply ramps of 10 us to 10 ms and dips to 2.2, 1.8, 1.0 and 0 V. Every dip to 1.8 V or less drops OK within 0.4 us of VDD passing the falling trip. The slower ramps and the dip to 2.2 V are left to the lockout's comparator, whose delay of 3 to 6 us misses the 1 us row. The design notes keep the four attempts.
+The `brownout` bench runs the whole macro through supply ramps of 10 us to 10 ms and dips to 2.2, 1.8, 1.0 and 0 V. In the sign-off run at ebdd86b (three corners, core extracted), every dip to 1.8 V or less drops OK within 0.4 us of VDD passing the falling trip. The slower ramps and the dip to 2.2 V are left to the lockout's comparator, whose delay of 3 to 6 us misses the 1 us row. The design notes keep the four attempts.
 
 ## Core layout
 
@@ -97,7 +97,7 @@ python3 -m pip install -r requirements.txt && make wakeup
 make test
 ```
 
-`make wakeup` draws the core, simulates the macro waking up at typical for every setting and writes `doc/wakeup.png`. `make test` runs the pytest cases, draws the core, and then runs `signoff run`, whole, on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. While rows stay open in `signoff/pending`, the last line is SIGNOFF OPEN. CI (`.ci/run`) installs what it uses and calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 18 min 53 s on 8 cores at commit 80a4427, of which the macro's spec rows take 13 min 15 s and its planted fault 5 min 21 s. Extracting the core did not lengthen it past the 30 minutes of the plan, and no sample count was cut.
+`make wakeup` draws the core, simulates the macro waking up at typical for every setting and writes `doc/wakeup.png`. `make test` runs the pytest cases, draws the core, and then runs `signoff run`, whole, on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. While rows stay open in `signoff/pending`, the last line of `signoff/charm.toml` is SIGNOFF OPEN, and today the last line of `signoff/charm_core.toml` is SIGNOFF PASS. CI (`.ci/run`) installs what it uses and calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 18 min 53 s on 8 cores at commit 80a4427, of which the macro's spec rows take 13 min 15 s and its planted fault 5 min 21 s. Extracting the core did not lengthen it past the 30 minutes of the plan, and no sample count was cut.
 
 One bench at one corner runs with `signoff sim signoff/charm.toml BENCH --corner tt`.
 
