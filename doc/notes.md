@@ -56,7 +56,7 @@ The 1.2 V setting overshot by about 14% at tt in the wake-up plot, because the E
 
 ## Lockout trip moved with the comparator's offset
 
-The lockout compares two branches off a VDD divider, one into a single pnp and one through a PTAT resistor into eight, and the trip is where their currents cross. Near the trip the comparator sees only about a fiftieth of a change in VDD, because the branches load the divider's middle node, so each mV of offset moves the trip by about 30 mV, and a small pair would spread the trip far wider than the 2.3 to 2.55 V window. Six w = 10, l = 20 units a side and two w = 25, l = 20 load units bring it to 26 mV sigma. The strings were then set by scanning whole units at the three corners until the nominal trip was flat within 10 mV, and 30 samples a corner fall between 2.42 and 2.54 V.
+This and the next note concern the lockout as first built, which the sixth design below replaced. The lockout compares two branches off a VDD divider, one into a single pnp and one through a PTAT resistor into eight, and the trip is where their currents cross. Near the trip the comparator sees only about a fiftieth of a change in VDD, because the branches load the divider's middle node, so each mV of offset moves the trip by about 30 mV, and a small pair would spread the trip far wider than the 2.3 to 2.55 V window. Six w = 10, l = 20 units a side and two w = 25, l = 20 load units bring it to 26 mV sigma. The strings were then set by scanning whole units at the three corners until the nominal trip was flat within 10 mV, and 30 samples a corner fall between 2.42 and 2.54 V.
 
 ## Lockout glitched high as its bias started
 
@@ -66,9 +66,9 @@ With a plain RC filter, UVOK went high for 2.4 us at VDD 2 V while the bias came
 
 The first `brownout` run over the three corners (`signoff run signoff/charm.toml` at commit b555ad0) held OK high for the whole 50 us of the dip to 1 V at slow_cold. The level-down's pull-up PMOS is gated by the VDD-side AND, and with VDD at 1 V its gate sat too close to VDDL to turn it on at -40 C, while the detector was off and nothing else drove `ok_n`. A keeper gated by OK only held whichever state was there. The keeper is now an always-on weak PMOS from VDDL, and the detector's mirror is eight times its diode, so OK is high only while the detector outpulls it. On the level-down alone with its inputs tied to VDD, OK then falls at 2.19, 2.07 and 1.89 V at slow_cold, tt and fast_hot, under every falling trip of the lockout, and every dip to 1.8 V or less drops OK within 0.4 us of VDD passing the trip (`signoff sim signoff/charm.toml brownout`, three corners). The weak pull-up costs 0.13 to 0.38 uA from VDDL while OK is high, and nothing in power-down.
 
-## OK stays high too long below the falling trip
+## OK stayed high too long below the falling trip
 
-The slow ramps and the shallow dip still leave OK high for several microseconds below the falling trip, which is the lockout comparator's own delay. Three changes were tried first, each with `brownout` at tt or `bench/uvlo_fall.sp` on the lockout alone.
+With the first lockout, the slow ramps and the shallow dip left OK high for several microseconds below the falling trip, which was the lockout comparator's own delay. Three changes were tried first, each with `brownout` at tt or `bench/uvlo_fall.sp` on the lockout alone.
 
 1. The first comparator (0.5 uA tail) gave 12.7 us at tt, on the 50 us dip to 2.2 V. Its output o1 rested at 0.04 V with the w = 25, l = 20 loads in triode, whose channel hung about a picofarad on o1.
 2. A clamp NMOS from VDD to o1, gated by the diode side, keeps the loads out of triode, and the tail went from 0.5 to 2 uA. This gave 4.39 us at tt. Tails of 4 and 8 uA on the lockout alone cut the dip delay only from 4.4 to 3.4 and 2.9 us at tt.
@@ -76,7 +76,22 @@ The slow ramps and the shallow dip still leave OK high for several microseconds 
 
 The best figure is the second change with the weak pull-up above: 3.35 us at fast_hot, 4.83 us at tt and 5.74 us at slow_cold (the 100 us ramp), against 1 us. In the run with the sequencer, where each event starts after READY has risen, the same circuit gives 3.39, 4.46 and 5.65 us (`runs/signoff_sequenced.md`). The comparator's inputs take about 1.5 us to settle after a 100 ns step and at first move together by 0.2 V, so a faster first stage alone will not reach 1 us. A fourth attempt replaced the pair with a Brokaw comparator on the kit's npn (bases on a stiffer divider, a PMOS mirror on the collectors, and the same second stage and filter), on a copy of the generator that is not committed, with `signoff sim bench/records.toml uvlo_fall` and `signoff sim signoff/charm.toml uvlo`. With one Q1 and eight Q2 the dip delay fell to 0.26 to 0.48 us over the three corners and the ramp lag to 1.3 to 2.6 us, but the rising trip spread with 39 mV sigma and six of 90 samples left the window. Two Q1 and sixteen Q2 brought the sigma to 14 to 21 mV and put back the ramp lag (3.3 us at slow_cold), because Q1's collector capacitance sits on the slow node. So the Brokaw front end fixes the shallow dips but not the ramps, and it was not kept. A fifth attempt, once the rest of the specification was built, worked on the lockout alone (`signoff sim bench/records.toml uvlo_fall --corner tt,slow_cold,fast_hot --schematic`, against 3.91 us of ramp lag and 4.42 us of dip delay at tt as committed). Four times the tail current (8 uA) gave a ramp lag of 2.28, 2.78 and 1.64 us and a dip delay of 2.93, 3.53 and 2.17 us at tt, slow_cold and fast_hot, and moved the falling trip up by 14 mV, which would have taken the highest rising trip over the samples to the 2.55 V limit. A third of the input pair's gate area on top of that gave 2.09, 3.10 and 1.61 us of lag and 2.67, 5.08 and 1.51 us of dip delay, and would triple the trip's spread. A look at the dip at tt showed why neither is enough. E2P less E1 takes about 1.7 us after the 100 ns edge to cross zero, and it settles at only -4 mV for a VDD 160 mV under the trip, because the branches load the divider's middle node so that it moves 0.125 V a volt of VDD, and the two branches turn that into 0.25 V a volt. The first stage's output then needs another 1.2 us to slew 0.6 V up to the second stage's threshold. Neither change was kept. A next design needs more of VDD at the comparator's inputs (a divider that the branches do not load, or a comparator that compares the divider with a separate bandgap level) before it can spend less capacitance on the inputs and the first stage's output.
 
-For the next design we worked out what the ramps need. On a ramp the comparator's output node integrates a difference current that grows with time, so its lag in VDD grows as the square root of the ramp rate. To keep the 1 ms ramp within 1 us of the 10 ms ramp, the first stage must turn each volt of VDD into about 57 uA of difference current for every 200 fF and 1 V of swing at its output, where this comparator gives under 1 uA/V (125 nA for the 160 mV dip below the trip). A Brokaw comparator on the kit's npn (two devices at 1:8 with their bases on the divider) gives the same transconductance per microamp, so it needs either about 10 uA or a low-impedance first stage that feeds a second gain stage with a small swing. The row stays open in `signoff/pending`.
+For the next design we worked out what the ramps need. On a ramp the comparator's output node integrates a difference current that grows with time, so its lag in VDD grows as the square root of the ramp rate. To keep the 1 ms ramp within 1 us of the 10 ms ramp, the first stage must turn each volt of VDD into about 57 uA of difference current for every 200 fF and 1 V of swing at its output, where this comparator gives under 1 uA/V (125 nA for the 160 mV dip below the trip). A Brokaw comparator on the kit's npn (two devices at 1:8 with their bases on the divider) gives the same transconductance per microamp, so it needs either about 10 uA or a low-impedance first stage that feeds a second gain stage with a small swing. The row stayed open in `signoff/pending` through these five attempts.
+
+A sixth design, the first to meet the row, separates precision from speed. It is described in the next note.
+
+## Lockout rebuilt as a divider against its own bandgap
+
+The row needs more of VDD at the comparator's inputs, which a comparison of branch currents cannot give. The lockout now compares an unloaded VDD divider (DF, 0.275 of VDD) with a tap (VRT, 0.65 V) of a bandgap level D of its own, which is slow and precise, in a comparator with a small pair, which is fast. Each mV at the comparator's input is then only 3.6 mV of VDD, so its pair can be small and quick, and the offset that the bandgap loop multiplies by ten sits where speed does not matter. D is a shunt loop: a PMOS source of three bias units feeds D, the two pnp branches (21 units each, one into a single pnp and one through two PTAT units into eight) take their share, and a shunt NMOS driven by a large PMOS pair (four w = 10, l = 20 units a side) takes the rest, with Miller compensation from D to the pair's output. D is 1.212 to 1.223 V from -40 to 125 C at the three corners. UVOK is held low until the shunt takes current, which it does only with D in regulation. On the lockout alone (`signoff sim bench/records.toml uvlo_fall --corner tt,slow_cold,fast_hot --schematic`), the dip to 2.2 V now drops UVOK 0.01 to 0.06 us after VDD passes the trip, against 2.9 to 6.2 us before, and the 1 ms ramp trips 1.2 to 2.8 mV before the 10 ms ramp, where it tripped 11 to 13 mV after it. The lockout draws about 9 uA at tt where the plan budgeted 2 uA, and the macro 39.9 uA against the specification's 50 uA. The failures met on the way:
+
+1. The first loop drove the PMOS source through a mirror from the amplifier's output. Its two high-impedance nodes, the amplifier's output and D, each set a pole below about 200 kHz by a hand estimate, and D oscillated through the slow sweep at tt and fast_hot. A shunt driven by the amplifier, with a Miller capacitor from D back to the amplifier's output, splits the two poles.
+2. With the branches off, both amplifier inputs sit at D, the amplifier reads no difference, and it can hold the shunt on with D near 0 V. In a scratch deck with the `uvlo` bench's supply profile at slow_cold, D stayed at 0.11 V until VDD reached 2.15 V, and UVOK rose there, below the trip. A diode-connected NMOS in series with the shunt keeps the shunt off until D is high enough for the pnps to conduct, where the amplifier has a difference to read. A current limit in the shunt's place was tried first, but at fast_hot the shunt needs more than the limit that keeps the zero state away at slow_cold.
+3. The amplifier's NMOS loads, two w = 25, l = 20 units a side, took about 5 us to charge their own diode node after enable, and until then the output node rose whatever the inputs said, so D rang between 0.7 and 1.7 V for 15 us. One w = 12.5, l = 20 load a side charges within a microsecond. By the kit's mismatch figures the smaller loads add about 0.5 mV of input offset, and the rising trip spreads by 25 to 27 mV sigma over 30 samples a corner, against 26 mV for the first lockout.
+4. On the 1 ms ramp the trip came 1.2 to 1.7 us later than on the 10 ms ramp at tt and slow_cold, on the lockout alone. At slow_cold DF crossed VRT 2.6 mV of VDD later on the faster ramp, partly because D sank by 0.4 mV while VDD fell at 2.7 mV/us, and the comparator added 0.45 us after the crossing. Two 2 pF capacitors across the divider's two strings now give DF half of a fast VDD step against 0.275 of a slow one, so a falling supply reaches the comparator early, and the 1 ms ramp trips about 2 mV before the 10 ms ramp. The 10 MHz ripple then reaches DF at 100 mV peak to peak, which still leaves about 45 mV at DF between the trough at 2.6 V and the trip at slow_cold, and `ripple_ok_edges` stays 0.
+5. The trips were first centred high, at 2.38 to 2.52 V over 30 samples a corner. The tap takes 19 of 36 units now, which puts them at 2.36 to 2.49 V.
+6. Thirty samples at slow_cold gave four runs in which UVOK never rose, with the shunt nearly out of current, while the same decks passed when run by hand. By hand they ran without the kit's `spinit`, which signoff copies into each run folder and which sets ngspice's HSPICE compatibility. Run with it, the same sample failed. The source went from two to three bias units, which leaves the shunt about 1 uA at slow_cold. Scratch decks are now run with the kit's `spinit` beside them. Items 1 to 3 above were seen in scratch decks run before this was found, without it; the design as committed was checked with signoff's own runs.
+
+The brown-out bench runs its 10 ms ramp with steps of about 10 us, and its falling trip, against which every event is judged, comes earlier there than with fine steps. In one iteration of this design at tt, the bench's 10 ms ramp tripped at 2.3740 V, and the lockout alone at 2.3721 V with 1 us steps and at 2.3733 V with 5 us steps. This makes the bench's figure longer than the circuit's, by about 0.5 us at tt on the 1 ms ramp in that iteration. The bench was left as it is.
 
 ## Lockout output stage floated in power-down
 
