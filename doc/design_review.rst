@@ -51,7 +51,7 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
      - The CPU budget closes only if one start-up transient stays under 20 s.
      - minor
      - Time the first ``enable`` bench and the whole run.
-     - ``make wakeup`` ran the three settings of ``enable`` at tt in 20 s of wall time, about 7 s a transient. The whole of CI, pytest and ``signoff run`` with its planted fault, took 9 min 35 s on 8 cores (``runs/signoff_first_cut.md``). With the core extracted from its layout, the lockout and the brown-out bench, ``.ci/run`` on a clean clone took 18 min 53 s on 8 cores at commit 80a4427 (spec rows 795 s, planted fault 321 s, the core's own configuration under a minute). With the sequencer in the transistor benches, the model and the flow, it took 21 min 16 s at commit d3f1521 (spec rows 1165 s, three planted faults 95 s, ``runs/signoff_sequenced.md``). The sequenced ``enable`` and ``ramp`` windows run to 160 us, against 102 us before, so that READY rises inside them, and the driven clock nearly doubles their time steps (15,500 against about 8,400 for the 1.2 V wake-up at tt).
+     - ``make wakeup`` ran the three settings of ``enable`` at tt in 20 s of wall time, about 7 s a transient. The whole of CI, pytest and ``signoff run`` with its planted fault, took 9 min 35 s on 8 cores (``runs/signoff_first_cut.md``). With the core extracted from its layout, the lockout and the brown-out bench, ``.ci/run`` on a clean clone took 18 min 53 s on 8 cores at commit 80a4427 (spec rows 795 s, planted fault 321 s, the core's own configuration under a minute). With the sequencer in the transistor benches, the model and the flow, it took 21 min 16 s at commit d3f1521 (spec rows 1165 s, three planted faults 95 s, ``runs/signoff_sequenced.md``). The sequenced ``enable`` and ``ramp`` windows run to 160 us, against 102 us before, so that READY rises inside them, and the driven clock nearly doubles their time steps (15,500 against about 8,400 for the 1.2 V wake-up at tt). With the rebuilt lockout and its trip rows at three corners it took 24 min 44 s at commit 2a7991a (spec rows 1366 s, three planted faults 101 s, ``runs/signoff_lockout.md``), inside the plan's 30 minutes. Three earlier clean-clone runs of the same design, at commits of a session that did not land, took 23 min 31 s to 33 min 2 s (``runs/ci_time.md``); that spread was not analysed.
    * - S1
      - The EN level shifter is never run at VDD 3.6 V with VDDL 1.62 V, slow and cold, where its VDDL-driven NMOS must overpower a PMOS with much more overdrive.
      - serious
@@ -61,17 +61,17 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
      - No figure fails when OK or READY is wrong in the transistor runs, and the ripple bench reports only the VREF peak.
      - serious
      - The settling script scores a start as failed unless OK rises once, never falls and is high at the end. ``ripple`` counts OK edges under the square wave, judged by the gating row ``ripple_ok_edges``.
-     - ``enable`` and ``ramp`` (start-up rows), ``ripple`` (0 edges at every corner). The READY half waits for the sequencer and is listed in ``signoff/pending``.
+     - ``enable`` and ``ramp`` (start-up rows), ``ripple`` (0 edges at every corner). Since the sequencer was added, the same start-up rows fail a start unless READY rises once, after VREF is within 1% of its final value, and stays high, and ``brownout`` fails an event unless READY falls within three clock cycles of OK (``runs/signoff_lockout.md``).
    * - DR9
      - The X and Y mirror legs give 0.95% and the OUT leg 0.62% of the 1.13% sigma at VREF (tt, 30 samples), against a budget that left X and Y out.
      - serious
      - About 0.5 V of ``res_high_po`` degeneration under every mirror unit with three times the gate area, and the VDD-referred cascode bias from a replica leg.
-     - ``runs/mismatch_groups.md`` (``make mismatch-groups``, commit f17151a, schematic, tt, 30 seeds a group): X and Y legs 0.162% from degeneration and 0.122% from the units (0.20% together, on budget), OUT leg 0.11% (budget 0.15%), the whole EA 0.29% against its 0.25% budget, 0.339% with every group at once. The two EA changes that were tried are in the design notes, and neither holds the EA budget. ``dc``: ``vref_3sigma`` -1.13% at tt, met as a stretch row.
+     - ``runs/mismatch_groups.md`` (``make mismatch-groups``, commit 2a7991a, schematic, tt, 30 seeds a group): X and Y legs 0.162% from degeneration and 0.122% from the units (0.20% together, on budget), OUT leg 0.11% (budget 0.15%), the whole EA 0.29% against its 0.25% budget, 0.339% with every group at once. The two EA changes that were tried are in the design notes, and neither holds the EA budget. ``dc``: ``vref_3sigma`` -1.13% at tt, met as a stretch row.
    * - DR10
      - Impact ionisation in the l = 2 um mirror cascodes cuts the DC PSRR to 33.4 dB at slow_cold and makes VREF 1% low there.
      - serious
      - Cascodes at l = 4 um, cascode-bias diode at l = 6 um.
-     - ``psrr``: ``psrr_dc`` 73.9 dB worst (slow_cold), 96.3 dB at tt and 91.4 dB at fast_hot; its pending row is removed. ``vref_corners`` -0.69% worst (fast_hot). Crossings (``runs/crossings.md``, schematic): 65.7 dB worst (sf_hot).
+     - ``psrr``: ``psrr_dc`` 73.9 dB worst (slow_cold), 91.4 dB at tt and 96.3 dB at fast_hot; its pending row is removed. ``vref_corners`` -0.69% worst (fast_hot). Crossings (``runs/crossings.md``, schematic): 65.7 dB worst (sf_hot).
    * - DR11
      - At fast_hot the EA output cascode ``xpcb`` has 26 mV across it and the loop gain falls to 62.5 dB.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
      - OK reads high with the core off near VDD 1 V at slow_cold, rises long before VREF is within 1% at tt, and stays high through a dip to 1 V.
      - serious
      - The lockout ``charm_uvlo`` (bandgap comparator with hysteresis, filtered on rising) gates OK in ``charm_lvldn``, whose VDD-side AND is read only above a level detector at 1.9 to 2.2 V with an always-on weak pull-up on VDDL.
-     - ``uvlo`` rows: rising trip 2.42 to 2.54 V over 30 samples at each corner, hysteresis 111 mV or more. ``brownout`` at the three corners: every dip to 1.8 V or less drops OK within 0.4 us, but the 100 us and 1 ms ramps and the dip to 2.2 V leave OK high for up to 5.74 us below the falling trip (slow_cold) against 1 us, and 5.65 us in ``runs/signoff_sequenced.md``, where each event starts after READY has risen and READY follows OK within 0.98 us. ``brownout_ok_high`` is in ``signoff/pending`` with five recorded attempts in the design notes. ``ripple_ok_edges``: 0 at every corner. ``runs/brownout_campaign.md`` (30 samples a corner, the 1 ms ramp and the 2 us dip to 0 V): OK is high for at most 0.11 us below the trip found on that ramp, and 22 of 90 rising trips on the 1 ms ramp are above 2.55 V because of the rising filter's delay, which the record lists as failures.
+     - ``runs/signoff_lockout.md`` (commit 2a7991a): ``uvlo`` rows, rising trip 2.36 to 2.49 V and hysteresis 76 mV or more over 30 samples at each corner. ``brownout`` at the three corners: OK is high for at most 0.33 us below the falling trip (slow_cold, the dip to 1 V, where OK falls through the level detector) and at most 0.07 us on every ramp and on the dip to 2.2 V, against 1 us; READY follows within 0.99 us. The first lockout, which compared two branch currents off a loaded divider, left OK high for up to 5.65 us (``runs/signoff_sequenced.md``); five attempts on it and the sixth design, a divider against a bandgap of the lockout's own, are in the design notes. ``ripple_ok_edges``: 0 at every corner. ``runs/brownout_campaign.md`` (30 samples a corner, the 1 ms ramp and the 2 us dip to 0 V) is described in the README.
    * - DR13
      - The fault copy used a fixed R2/R1 ratio, so a sample's own resistor mismatch never entered it.
      - minor
@@ -91,7 +91,7 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
      - ``loop`` printed without checking the state, ``current`` left out the VDDL share, and ``settle`` dropped a failing wake-up figure.
      - minor
      - Each bench checks its state and prints a failing figure when the state is wrong.
-     - The benches themselves, with their pytest cases (``tests/test_settle.py`` and the others). ``current`` counts VDDL: 32.9 uA at tt.
+     - The benches themselves, with their pytest cases (``tests/test_settle.py`` and the others). ``current`` counts VDDL: 39.9 uA at tt (``runs/signoff_lockout.md``).
    * - DR15
      - The 1.2 V setting overshoots by about 14% at tt in the wake-up plot.
      - minor
@@ -105,18 +105,18 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
    * - DR17
      - A VBE-derived lockout threshold spreads from 1.56 to 3.0 V over temperature.
      - serious
-     - A comparator of two pnp branches (1 and 8 units) off a VDD divider, which trips where D is a bandgap voltage. Its strings were set by scanning whole units at the three corners.
-     - ``uvlo_rise`` with 30 samples at every corner: 2.42 to 2.54 V, 14 mV inside the top of the window at the worst sample. Crossings (``runs/crossings.md``, schematic): 2.46 to 2.50 V at the nominal sample.
+     - First a comparator of two pnp branches off a VDD divider, then (sixth lockout design) an unloaded VDD divider against a tap of a bandgap shunt loop of the lockout's own, whose D is 1.212 to 1.223 V from -40 to 125 C at the three corners.
+     - ``uvlo_rise`` with 30 samples at every corner: 2.36 to 2.49 V, 55 mV inside the top of the window and 58 mV inside the bottom at the worst samples (``runs/signoff_lockout.md``). Crossings (``runs/crossings.md``, schematic, commit 2a7991a): 2.41 to 2.44 V at the nominal sample, hysteresis 77 mV or more.
    * - DR18
      - The lockout would draw about 2 uA in power-down.
      - serious
      - A head switch opened by ENB on the divider, the comparator and its load fed from the bias that ENA gates, and ENB holding the filter and the second stage low.
-     - ``powerdown_current`` 0.0103 uA at fast_hot. A floating second stage in power-down, found by one ``margins`` sample, is in the design notes.
+     - ``powerdown_current`` 0.0101 uA at fast_hot with the rebuilt lockout (``runs/signoff_lockout.md``). A floating second stage in power-down, found by one ``margins`` sample, is in the design notes.
    * - DR19
      - A 1 us filter would leave OK high for about 1.6 us below the falling trip on a dip to 2.2 V.
      - serious
      - The filter acts on rising only. It charges from a copy of the comparator's load current and discharges through a wide NMOS.
-     - ``brownout``: the filter is not the limit, the comparator is (DR12), and the row stays pending. ``ripple_ok_edges``: 0 at every corner; the highest falling trip over the samples is 2.42 V.
+     - ``brownout``: OK is high for at most 0.07 us below the falling trip on the dip to 2.2 V (DR12, ``runs/signoff_lockout.md``). ``ripple_ok_edges``: 0 at every corner; the highest falling trip over the samples is 2.40 V.
    * - DR20
      - Whole-macro slow ramps at the ``enable`` step would add about 66 CPU minutes.
      - serious

@@ -15,7 +15,7 @@ The core (`charm_core`) is drawn by a `klayout.db` script and every row below ru
 
 ## Results
 
-All figures are from `signoff run signoff/charm.toml -j 8` at commit d3f1521, recorded in `runs/signoff_sequenced.md` (made by `.ci/run` on a clean clone). "Core extracted" means the whole macro with `charm_core` from its drawn layout and the other blocks from their netlists. The corner is the worst one of the run. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, high R and C) and fast_hot (ff, 3.6 V, 125 C, low R and C). Start-up rows carry 10 mismatch samples a corner, margins and lockout trips 30 samples a corner, and margins run at -40 and 125 C. The margin is the distance from the worst figure to the limit. signoff's own table labels its rows "on the schematic" although the core ran extracted, so the netlist column here says what ran.
+All figures are from `signoff run signoff/charm.toml -j 8` at commit 2a7991a, recorded in `runs/signoff_lockout.md` (made by `.ci/run` on a clean clone). "Core extracted" means the whole macro with `charm_core` from its drawn layout and the other blocks from their netlists. The corner is the worst one of the run. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, high R and C) and fast_hot (ff, 3.6 V, 125 C, low R and C). Start-up rows carry 10 mismatch samples a corner, margins and lockout trips 30 samples a corner, and margins run at -40 and 125 C. The margin is the distance from the worst figure to the limit. signoff's own table labels its rows "on the schematic" although the core ran extracted, so the netlist column here says what ran.
 
 | row | limit | figure | worst at | margin | netlist | status |
 |---|---|---|---|---|---|---|
@@ -23,18 +23,18 @@ All figures are from `signoff run signoff/charm.toml -j 8` at commit d3f1521, re
 | VREF over corners, every setting | within 2% | -0.69% | fast_hot | 1.31% | core extracted | met |
 | start-up from enable, with READY | 1% | 0.0000% | every corner and sample | 1% | core extracted, sequencer in Icarus | met |
 | start-up from a 10 us supply ramp, with READY | 1% | 0.0000% | every corner and sample | 1% | core extracted, sequencer in Icarus | met |
-| wake-up to 1%, 10 pF | 100 us | 64.1 us | slow_cold | 35.9 us | core extracted | met |
+| wake-up to 1%, 10 pF | 100 us | 63.1 us | slow_cold | 36.9 us | core extracted | met |
 | normal margin | 50 mV | 166 mV | fast_hot, -40 C, sample 6 | 116 mV | core extracted | met |
 | fault margin | 50 mV | 149 mV | slow_cold, -40 C, sample 25 | 99 mV | core extracted | met |
 | bias start-up | 1% | 0.0001% | fast_hot | 1.0% | core extracted | met |
 | TC, box method, 1.2 V | 60 ppm/C | 37.5 ppm/C | slow_cold | 22.5 ppm/C | core extracted | met |
 | PSRR at DC | 45 dB | 73.9 dB | slow_cold | 28.9 dB | core extracted | met |
-| PSRR at 100 kHz (target) | 25 dB | 51.9 dB | slow_cold | 26.9 dB | core extracted | met |
+| PSRR at 100 kHz (target) | 25 dB | 52.1 dB | slow_cold | 27.1 dB | core extracted | met |
 | loop phase margin | 50 deg | 65.3 deg | fast_hot | 15.3 deg | core extracted | met |
 | VREF 3 sigma, untrimmed (stretch) | within 1.5% | -1.13% | tt, 30 samples | 0.37% | core extracted | met |
-| disturbance under 200 mV, 10 MHz on VDD (stretch) | 5 mV | 9.97 mV | slow_cold | -4.97 mV | core extracted | **not met** |
-| supply current, VDD and VDDL | 50 uA | 32.9 uA | tt | 17.1 uA | core extracted | met |
-| power-down current | 0.5 uA | 0.0103 uA | fast_hot | 0.49 uA | core extracted | met |
+| disturbance under 200 mV, 10 MHz on VDD (stretch) | 5 mV | 10.4 mV | slow_cold | -5.4 mV | core extracted | **not met** |
+| supply current, VDD and VDDL | 50 uA | 39.9 uA | tt | 10.1 uA | core extracted | met |
+| power-down current | 0.5 uA | 0.0101 uA | fast_hot | 0.49 uA | core extracted | met |
 | model against transistors, VREF over -40 to 125 C | 2 mV | 0.057 mV | tt | 1.94 mV | model against core extracted | met |
 | sequencer bench failures | 0 | 0 | one run | 0 | RTL in Icarus | met |
 | sequencer unknown outputs after reset | 0 | 0 | one run | 0 | RTL in Icarus | met |
@@ -46,17 +46,17 @@ All figures are from `signoff run signoff/charm.toml -j 8` at commit d3f1521, re
 | OK edges under the 200 mV square wave | 0 | 0 | every corner | 0 | core extracted | met |
 | buffer clearance, low side | 300 mV | 609 mV | fast_hot | 309 mV | core extracted | met |
 | buffer clearance, high side | 300 mV | 1419 mV | slow_cold | 1119 mV | core extracted | met |
-| lockout rising trip | 2.3 to 2.55 V | 2.536 V | tt, sample 24 | 14 mV | lockout and bias alone | met |
-| lockout hysteresis | 50 mV | 111 mV | tt, sample 8 | 61 mV | lockout and bias alone | met |
-| OK high below the lockout's falling trip | 1 us | 5.65 us | slow_cold | -4.65 us | core extracted, sequencer as gates | **not met** |
+| lockout rising trip | 2.3 to 2.55 V | 2.495 V | slow_cold, sample 19 | 55 mV | lockout and bias alone | met |
+| lockout hysteresis | 50 mV | 75.9 mV | fast_hot, sample 24 | 25.9 mV | lockout and bias alone | met |
+| OK high below the lockout's falling trip | 1 us | 0.333 us | slow_cold | 0.667 us | core extracted, sequencer as gates | met |
 
 The level-shift, OK-edge, buffer-clearance and lockout rows are the project's own (from the design review). The start-up rows fail a start unless VREF ends within 1% of its operating point, OK rises exactly once, and READY rises exactly once, after VREF is within 1% of its final value, and stays high.
 
-The wake-up at typical, from `make wakeup` (bench `enable`, tt, core extracted, sequencer in Icarus):
+The wake-up at typical, from `make wakeup` on the circuit of commit 920ff5f (bench `enable`, tt, core extracted, sequencer in Icarus):
 
 ![wake-up at typical](doc/wakeup.png)
 
-The injector turns on when EN rises at 2 us, holds a few microamps while VM is below VCMP, and turns off for good when VM crosses VCMP. VREF is within 1% of its final value 41 to 46 us after EN at tt, depending on the setting. Most of that time goes into the error amplifier slewing its compensation capacitor. OK rises near 32 us, and READY 66 clock cycles of 1 MHz later, 96.5 us after EN. For every setting `enable` also prints `overshoot_pct`, the highest VREF after the EN edge above its operating-point value, in percent of that value, and `ready_us`, READY's rise after the EN edge. No row judges them. At tt the overshoot is 16.7%, 8.9% and 1.5% for the 0.4, 0.8 and 1.2 V settings, and at slow_cold 18.0%, 12.3% and 6.5% (same sign-off run).
+The injector turns on when EN rises at 2 us, holds a few microamps while VM is below VCMP, and turns off for good when VM crosses VCMP. VREF is within 1% of its final value 40 to 45 us after EN at tt, depending on the setting. Most of that time goes into the error amplifier slewing its compensation capacitor. OK rises near 32 us, and READY 66 clock cycles of 1 MHz later, 95.5 us after EN. For every setting `enable` also prints `overshoot_pct`, the highest VREF after the EN edge above its operating-point value, in percent of that value, and `ready_us`, READY's rise after the EN edge. No row judges them. At tt the overshoot is 16.7%, 8.9% and 1.5% for the 0.4, 0.8 and 1.2 V settings, and at slow_cold 18.0%, 12.3% and 6.5% (same sign-off run).
 
 ## Sequencer
 
@@ -70,9 +70,9 @@ In `enable` and `ramp` the compiled RTL runs in ngspice's `d_cosim` under Icarus
 
 ## Lockout
 
-OK is high only while the core reports the normal state, EN is high and the lockout `charm_uvlo` sees VDD above its trip. The lockout compares the currents of two pnp branches off a VDD divider, so it trips where the divider's middle node is a bandgap voltage. UVOK rises at 2.42 to 2.54 V over 30 samples at each corner, after a filter of some microseconds, and falls about 110 mV lower without a filter. It is low while its bias is missing and in power-down. The level-down `charm_lvldn` passes the VDD-side AND of OKH, UVOK and ENA to OK only while VDD is above a level detector at 1.9 to 2.2 V (slow_cold to fast_hot, from an ngspice deck on the level-down alone with its inputs tied to VDD, described in the design notes), so OK is low for every VDD below that, down to 0 V, even where the VDD-side logic has lost its supply.
+OK is high only while the core reports the normal state, EN is high and the lockout `charm_uvlo` sees VDD above its trip. The lockout compares an unloaded VDD divider (0.275 of VDD) with a 0.65 V tap of a bandgap level of its own. The bandgap is a shunt loop of two pnp branches (1 and 8 units) with a large input pair, slow and precise; the comparator has a small pair and is fast, and two capacitors across the divider's strings let a falling supply reach it at once. UVOK rises at 2.36 to 2.49 V over 30 samples at each corner, after a filter of some microseconds, and falls 76 to 112 mV lower without a filter. It is low while its bias is missing, until its bandgap is in regulation, and in power-down. The lockout draws about 9 uA at tt, against the 2 uA of the plan's budget, which takes the macro to 39.9 uA. The level-down `charm_lvldn` passes the VDD-side AND of OKH, UVOK and ENA to OK only while VDD is above a level detector at 1.9 to 2.2 V (slow_cold to fast_hot, from an ngspice deck on the level-down alone with its inputs tied to VDD, described in the design notes), so OK is low for every VDD below that, down to 0 V, even where the VDD-side logic has lost its supply.
 
-The `brownout` bench runs the whole macro through supply ramps of 10 us to 10 ms and dips to 2.2, 1.8, 1.0 and 0 V, with the sequencer. Each event starts once READY is up. In the sign-off run, every dip to 1.8 V or less drops OK within 0.39 us of VDD passing the falling trip, and READY within 0.98 us. The slower ramps and the dip to 2.2 V are left to the lockout's comparator, whose delay of 3.4 to 5.7 us misses the 1 us row. The design notes keep the five attempts.
+The `brownout` bench runs the whole macro through supply ramps of 10 us to 10 ms and dips to 2.2, 1.8, 1.0 and 0 V, with the sequencer. Each event starts once READY is up. In the sign-off run, OK is high for at most 0.07 us below the falling trip on every ramp and on the dips to 2.2 and 1.8 V, and for 0.33 us on the dip to 1 V at slow_cold, where VDD leaves the lockout's own supply range within 100 ns and OK falls through the level detector. READY is high for at most 0.989 us below the trip (slow_cold, the dip to 0 V). These per-event figures are the bench's notes, which `runs/signoff_lockout.md` does not keep; `runs/ci_time.md` keeps them from the same clean-clone run at 2a7991a. The first lockout, a comparison of two branch currents off a loaded divider, left OK high for up to 5.65 us; the design notes keep its five attempts and the sixth design's own failures.
 
 ## Core layout
 
@@ -115,7 +115,7 @@ python3 -m pip install -r requirements.txt && make wakeup
 make test
 ```
 
-`make wakeup` draws the core, compiles the sequencer, simulates the macro waking up at typical for every setting and writes `doc/wakeup.png`. `make test` runs the pytest cases, draws the core, compiles the sequencer for the benches, and then runs `signoff run`, whole, on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. While rows stay open in `signoff/pending`, the last line of `signoff/charm.toml` is SIGNOFF OPEN, and today the last line of `signoff/charm_core.toml` is SIGNOFF PASS. CI (`.ci/run`) installs what it uses and calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 21 min 16 s on 8 cores at commit d3f1521, of which the macro's spec rows take 19 min 25 s and its three planted faults 1 min 35 s (`runs/signoff_sequenced.md`). Neither the extracted core nor the sequencer in the transistor benches lengthened it past the 30 minutes of the plan, and no sample count was cut.
+`make wakeup` draws the core, compiles the sequencer, simulates the macro waking up at typical for every setting and writes `doc/wakeup.png`. `make test` runs the pytest cases, draws the core, compiles the sequencer for the benches, and then runs `signoff run`, whole, on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A row left open in `signoff/pending` would make the last line SIGNOFF OPEN; today `signoff/pending` is empty, and the last line of both `signoff/charm.toml` and `signoff/charm_core.toml` is SIGNOFF PASS. CI (`.ci/run`) installs what it uses and calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 24 min 44 s on 8 cores at commit 2a7991a, of which the macro's spec rows take 22 min 46 s and its three planted faults 1 min 41 s (`runs/signoff_lockout.md`), inside the 30 minutes of the plan. Three earlier clean-clone runs of the same design, at commits of a session that did not land, took 23 min 31 s to 33 min 2 s; `runs/ci_time.md` gives their times and each bench's span in the run at 2a7991a. The spread of these times was not analysed. No sample count was cut.
 
 One bench at one corner runs with `signoff sim signoff/charm.toml BENCH --corner tt`.
 
@@ -146,10 +146,10 @@ These make targets run outside CI and write their results, failures too, into `r
 | `make datasheet-plots` | `doc/*.png` | the datasheet's plots from the folder of a recorded `signoff run` (`DATASHEET_RUN`, default `build/signoff/charm`) |
 | `make core-picture` | `doc/core_layout.png` | the picture of the drawn core |
 
-The start-up campaign has no failure in 600 runs. It ran at commit ebdd86b, before READY was judged in the start-up benches, and has not been run since. The brown-out campaign judges the lockout's trips on the 1 ms ramp itself, at 3.3 mV/us, where the rising filter's delay of some microseconds puts the rising trips at 2.45 to 2.60 V, against 2.42 to 2.54 V on the 1 mV/us sweep of the `uvlo` row. There 22 of the 90 runs rise above 2.55 V (2.60 V at worst), and the record lists them as failures. The specification's row is judged on the slow sweep, where every sample is inside the window.
+The start-up campaign at commit 920ff5f has no failure in 600 runs, with READY judged in each: READY rises 74.5 to 115.5 us after the EN edge and 78.5 to 105.5 us after the start of the ramp. The crossings at the same commit meet every row that they judge, and the lockout rises at 2.41 to 2.44 V there. The brown-out campaign at commit 2a7991a has no failure in 90 runs: OK is high for at most 0.13 us below the trip found on the 1 ms ramp itself, and the rising trips on that ramp, where the rising filter's delay of some microseconds adds to them, are 2.36 to 2.54 V. With the first lockout, 22 of the 90 rising trips there were above 2.55 V.
 
-`runs/signoff_first_cut.md` and `runs/lvlup_crossings.md` are the first cut's records, `runs/signoff_extracted.md` the first run with the core extracted, and `runs/signoff_sequenced.md` the run behind the table above.
+`runs/signoff_first_cut.md` and `runs/lvlup_crossings.md` are the first cut's records, `runs/signoff_extracted.md` the first run with the core extracted, `runs/signoff_sequenced.md` the first run with the sequencer, `runs/signoff_lockout.md` the run behind the table above, and `runs/ci_time.md` the clean-clone CI times on that circuit.
 
 ## Open items
 
-`signoff/pending` lists every row that still fails, and `make test` prints it. Today that is one row, the time OK stays high below the lockout's falling trip (5.65 us against 1 us at slow_cold, five attempts recorded in `doc/notes.md`). Every part of the specification is built. The stretch row on the supply disturbance is missed (9.97 mV against 5 mV at slow_cold), and as a stretch row it gates nothing. The EA's share of the VREF spread is 0.29% sigma against its 0.25% budget, which no row judges, and the loop gain is 75.5 dB at slow_cold against the 80 dB that the plan budgets.
+`signoff/pending` lists every row that still fails, and `make test` prints it. Today it is empty: every row is met, and both configurations end SIGNOFF PASS. Every part of the specification is built. The stretch row on the supply disturbance is missed (10.4 mV against 5 mV at slow_cold), and as a stretch row it gates nothing. The enabled supply current, which the specification bounds at typical only, is 60.1 uA at fast_hot. The EA's share of the VREF spread is 0.29% sigma against its 0.25% budget, which no row judges, and the loop gain is 75.5 dB at slow_cold against the 80 dB that the plan budgets.

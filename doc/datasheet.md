@@ -2,7 +2,7 @@
 
 CHARM is a bandgap reference hard macro for SKY130, built only from 5 V devices. It gives VREF = 0.4, 0.8 or 1.2 V, chosen by two strap pins, from a 2.7 to 3.6 V supply over -40 to 125 C, with no trim. Its start-up circuit compares a copy of the core current with a threshold that tracks VBE, and injects current into the core for as long as the copy reports the zero-current or a weak state, so the macro starts into the correct state from power-down release and from a supply ramp. An undervoltage lockout and the comparator drive the OK output, and the small sequencer `charm_seq` in the logic domain turns OK into READY after 64 clock cycles.
 
-Every figure below names the run that made it. "Extracted" means the whole macro with the core (`charm_core`) extracted from its drawn layout and the other blocks from their SPICE netlists. "Model" figures come from `charm/model.py` with its parameters fitted from block runs at the same corner. Unless another run is named, figures are from `signoff run signoff/charm.toml -j 8` at commit d3f1521, run by `.ci/run` on a clean clone and recorded in `runs/signoff_sequenced.md`.
+Every figure below names the run that made it. "Extracted" means the whole macro with the core (`charm_core`) extracted from its drawn layout and the other blocks from their SPICE netlists. "Model" figures come from `charm/model.py` with its parameters fitted from block runs at the same corner. Unless another run is named, figures are from `signoff run signoff/charm.toml -j 8` at commit 2a7991a, run by `.ci/run` on a clean clone and recorded in `runs/signoff_lockout.md`.
 
 ## Block diagram
 
@@ -56,21 +56,23 @@ The three signed-off corners are tt (3.3 V, 27 C), slow_cold (ss devices, 2.7 V,
 |---|---|---|---|---|---|---|
 | VREF error, every setting | after wake-up, nominal sample | -0.69 | 0.001 | 0.001 | % | extracted |
 | VREF 3 sigma, untrimmed | 1.2 V setting, tt, 30 samples, mean and 3 sigma | -1.13 | | 1.01 | % | extracted |
-| temperature coefficient | box method, -40 to 125 C, 1.2 V setting | 37.1 | 37.1 | 37.5 | ppm/C | extracted |
+| temperature coefficient | box method, -40 to 125 C, 1.2 V setting | 37.1 | 37.5 | 37.5 | ppm/C | extracted |
 | PSRR at DC | 1.2 V setting | 73.9 | 91.4 | 96.3 | dB | extracted |
-| PSRR at 100 kHz | 1.2 V setting, 10 pF | 51.9 | 62.6 | 62.6 | dB | extracted |
-| disturbance on VREF | 200 mV, 10 MHz square wave on VDD, 1 ns edges | 4.5 | 4.5 | 10.0 | mV peak | extracted |
-| supply current, enabled | VDD and VDDL together | | 32.9 | 46.6 | uA | extracted (tt and fast_hot only) |
-| supply current, powered down | EN low | | 0.0003 | 0.0103 | uA | extracted (tt and fast_hot only) |
+| PSRR at 100 kHz | 1.2 V setting, 10 pF | 52.1 | 65.7 | 65.7 | dB | extracted |
+| disturbance on VREF | 200 mV, 10 MHz square wave on VDD, 1 ns edges | 4.8 | 7.0 | 10.4 | mV peak | extracted |
+| supply current, enabled | VDD and VDDL together | | 39.9 | 60.1 | uA | extracted (tt and fast_hot only) |
+| supply current, powered down | EN low | | 0.0003 | 0.0101 | uA | extracted (tt and fast_hot only) |
 | error-amplifier loop phase margin | loop broken at the EA output | 65.3 | 70.0 | 74.1 | deg | extracted |
 | error-amplifier loop gain | at DC | 75.5 | 85.8 | 87.0 | dB | extracted |
 | start-up margin, normal copy above threshold | -40 and 125 C, 30 samples a corner | 166 | | 454 | mV | extracted |
 | start-up margin, threshold above fault copy | -40 and 125 C, 30 samples a corner | 149 | | 225 | mV | extracted |
-| lockout rising trip | 1 mV/us VDD sweep, 30 samples a corner | 2.42 | | 2.54 | V | lockout and bias alone |
-| lockout hysteresis | same sweep | 111 | | 118 | mV | lockout and bias alone |
+| lockout rising trip | 1 mV/us VDD sweep, 30 samples a corner | 2.36 | 2.43 | 2.49 | V | lockout and bias alone, `runs/signoff_lockout.md` |
+| lockout falling trip | same sweep | 2.28 | 2.34 | 2.40 | V | lockout and bias alone, `runs/signoff_lockout.md` |
+| lockout hysteresis | same sweep | 76 | 84 | 112 | mV | lockout and bias alone, `runs/signoff_lockout.md` |
+| OK high below the falling trip | ramps of 10 us to 10 ms, dips to 2.2, 1.8, 1.0 and 0 V, nominal sample | 0.04 | 0.06 | 0.33 | us | extracted, sequencer as gates |
 | model against transistors | VREF over -40 to 125 C, tt | | 0.057 | | mV | model and extracted |
 
-The stretch row on the supply disturbance is missed at slow_cold (9.97 mV against 5 mV). The 3 sigma row is met as a stretch row (1.5%).
+The stretch row on the supply disturbance is missed at slow_cold (10.4 mV against 5 mV). The specification bounds the enabled supply current at typical only; the 60.1 uA at fast_hot (3.6 V, 125 C) is given for the user's budget. The 3 sigma row is met as a stretch row (1.5%).
 
 ## Start-up and READY timing
 
@@ -78,22 +80,22 @@ EN is released after at least 2 us of power-down, with 10 pF on VREF.
 
 | figure | tt | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|
-| VREF within 1% of final, 0.4 / 0.8 / 1.2 V | 44.2 / 45.9 / 41.1 | 60.5 / 63.1 / 64.1 | 19.0 / 15.4 / 25.3 | us | extracted |
-| overshoot above final, 0.4 / 0.8 / 1.2 V | 16.7 / 8.9 / 1.5 | 18.0 / 12.3 / 6.5 | 15.4 / 1.3 / 0.0 | % | extracted |
-| READY after the EN edge | 96.5 | 107.5 | 76.5 | us | extracted, sequencer in Icarus |
-| READY after the start of a 10 us supply ramp, sample 1 | 93.5 | 117.5 | 82.5 | us | extracted, sequencer in Icarus |
+| VREF within 1% of final, 0.4 / 0.8 / 1.2 V | 43.6 / 45.3 / 40.4 | 59.5 / 62.2 / 63.1 | 18.8 / 15.0 / 25.2 | us | extracted |
+| overshoot above final, 0.4 / 0.8 / 1.2 V | 16.7 / 8.9 / 1.5 | 18.0 / 12.3 / 6.5 | 15.4 / 1.2 / 0.0 | % | extracted |
+| READY after the EN edge | 95.5 | 107.5 | 74.5 | us | extracted, sequencer in Icarus |
+| READY after the start of a 10 us supply ramp, sample 1 | 86.5 | 103.5 | 79.5 | us | extracted, sequencer in Icarus |
 
-Every start, from enable and from the 10 us supply ramp, ends within 1% of the correct state at every corner, setting and sample (10 samples a corner), and READY rises once, after VREF is within 1% of its final value, and stays high. Over those samples READY rises 75.5 to 113.5 us after the EN edge, and at most 120.5 us after the start of the ramp. OK rises when the comparator sees the normal state and the lockout sees VDD above its trip, and READY follows 66 clock cycles later (two for the synchroniser and COUNT = 64). A start-up campaign of 100 samples a corner from enable and from the ramp, before the sequencer was added, had no failure in 600 runs (`runs/startup_campaign.md`).
+Every start, from enable and from the 10 us supply ramp, ends within 1% of the correct state at every corner, setting and sample (10 samples a corner), and READY rises once, after VREF is within 1% of its final value, and stays high. Over those samples READY rises 74.5 to 112.5 us after the EN edge, and at most 103.5 us after the start of the ramp. OK rises when the comparator sees the normal state and the lockout sees VDD above its trip, and READY follows 66 clock cycles later (two for the synchroniser and COUNT = 64). A start-up campaign of 100 samples a corner from enable and from the ramp, 1.2 V setting, had no failure in 600 runs, READY included (`runs/startup_campaign.md`, commit 920ff5f).
 
 READY falls within one clock cycle of OK or EN falling, because a low level on either clears the synchroniser at once. The sequencer's own bench checks this for an OK dip of 50 ns and of 5 ns, shorter than a clock period.
 
 ## Power-down
 
-With EN low every mirror gate is at VDD, the bias, amplifier, comparator and lockout are off, the injector's series switch is open, VREF is pulled to VSS and OK is low. The macro then draws 0.3 nA at tt and 10.3 nA at fast_hot (3.6 V, 125 C), against 0.5 uA. EN is level-shifted to VDD, and with VDDL absent the macro powers down.
+With EN low every mirror gate is at VDD, the bias, amplifier, comparator and lockout are off, the injector's series switch is open, VREF is pulled to VSS and OK is low. The macro then draws 0.3 nA at tt and 10.1 nA at fast_hot (3.6 V, 125 C), against 0.5 uA. EN is level-shifted to VDD, and with VDDL absent the macro powers down.
 
 ## Undervoltage lockout
 
-OK is low whenever VDD is under the lockout's falling trip, which is about 110 mV under its rising trip of 2.42 to 2.54 V. A level detector keeps OK low for every VDD under 1.9 to 2.2 V, down to 0 V. Dips to 1.8 V or less drop OK within 0.39 us of VDD passing the falling trip, and READY within 0.98 us. On slow supply ramps (100 us to 1 ms) and on a shallow dip to 2.2 V the lockout's comparator takes 3.4 to 5.7 us, which misses the 1 us that the project set itself (see the known limits).
+The lockout `charm_uvlo` compares a VDD divider with a tap of a bandgap level of its own. The bandgap is slow and precise, and the comparator is fast, with capacitors across the divider so that a falling supply reaches it at once. UVOK rises at 2.36 to 2.49 V (2.43 V at tt, nominal sample), after a filter of some microseconds, and falls 76 to 112 mV lower without a filter, over 30 samples at each corner. UVOK is low while the lockout's bias is missing, until its bandgap is in regulation, and in power-down. A level detector keeps OK low for every VDD under 1.9 to 2.2 V, down to 0 V. Over ramps of 10 us to 10 ms and dips to 2.2, 1.8, 1.0 and 0 V (nominal sample, three corners), OK is high for at most 0.33 us after VDD passes the falling trip (slow_cold, the dip to 1 V, where VDD falls below the lockout's own supply range within 100 ns and OK falls through the level detector), and at most 0.07 us on the ramps and on the dip to 2.2 V. READY is high for at most 0.989 us below the trip (slow_cold, the dip to 0 V). These per-event figures are the `brownout` bench's notes, kept in `runs/ci_time.md` from the same clean-clone run at 2a7991a. The lockout draws about 9 uA at tt, most of the macro's increase over the plan's budget.
 
 ## Noise
 
@@ -150,8 +152,8 @@ The core is drawn by `layout/charm_core.py`. The pnps form a 3 by 3 common-centr
 
 ## Known limits
 
-- OK can stay high for up to 5.7 us below the lockout's falling trip on slow ramps and shallow dips (slow_cold, 100 us ramp), against the 1 us the project set itself. READY follows OK within a clock cycle, so it can stay high up to about a microsecond longer. Five attempts are in the design notes.
-- The disturbance on VREF under the 200 mV, 10 MHz supply square wave is 10.0 mV at slow_cold, against the stretch target of 5 mV. OK does not move.
+- The disturbance on VREF under the 200 mV, 10 MHz supply square wave is 10.4 mV at slow_cold, against the stretch target of 5 mV. OK does not move.
+- The enabled supply current is 60.1 uA at fast_hot (3.6 V, 125 C), where the specification bounds it only at typical (39.9 uA against 50 uA).
 - The error-amplifier loop gain is 75.5 dB at slow_cold, under the 80 dB that the plan budgets, and the amplifier's share of the VREF spread is 0.29% sigma against its 0.25% budget. Both are inside every row of the specification.
 - VREF overshoots by up to 18% at wake-up on the 0.4 V setting at slow_cold. No row bounds it.
 - The noise figures are `.noise` estimates and depend on the kit's pnp flicker model.

@@ -36,7 +36,7 @@ An early bias generator used `mult` on the kit's MOSFET subcircuits to set mirro
 
 ## Mirror legs set the untrimmed spread
 
-A group-at-a-time split of the `dc` spread at tt showed the X and Y legs giving 0.95% and the OUT leg 0.62% of the 1.13% sigma at VREF. The mirror units ran near 4.7 /V of gm/Id, and neither lever fitted the headroom alone. We put about 0.5 V of `res_high_po` degeneration under each mirror unit, tripled the gate area, and biased the cascodes from a replica leg, so the VDD-referred cascode bias follows the drop. The split at commit f17151a (`runs/mismatch_groups.md`) gives the X and Y legs 0.162% from degeneration and 0.122% from the units (0.20% together), the OUT leg 0.11%, and 0.339% for everything at once. The least saturation margin at 2.7 V on slow_cold is 165 mV (`runs/headroom.md`).
+A group-at-a-time split of the `dc` spread at tt showed the X and Y legs giving 0.95% and the OUT leg 0.62% of the 1.13% sigma at VREF. The mirror units ran near 4.7 /V of gm/Id, and neither lever fitted the headroom alone. We put about 0.5 V of `res_high_po` degeneration under each mirror unit, tripled the gate area, and biased the cascodes from a replica leg, so the VDD-referred cascode bias follows the drop. The split (`runs/mismatch_groups.md`, made at commit f17151a and again at 2a7991a with the same figures) gives the X and Y legs 0.162% from degeneration and 0.122% from the units (0.20% together), the OUT leg 0.11%, and 0.339% for everything at once. The least saturation margin at 2.7 V on slow_cold is 165 mV (`runs/headroom.md`).
 
 ## Short cascodes cut the DC PSRR
 

@@ -1,6 +1,6 @@
 # Saturation margins
 
-Made by `make headroom` at commit 9bc2241, from `signoff sim bench/records.toml headroom --corner slow_cold,fast_hot --schematic --samples 0`. The 1.2 V setting, nominal sample. A margin is VDS less VDSAT as the kit's BSIM4 reports them.
+Made by `make headroom` at commit 2a7991a, from `signoff sim bench/records.toml headroom --corner slow_cold,fast_hot --schematic --samples 0`. The 1.2 V setting, nominal sample. A margin is VDS less VDSAT as the kit's BSIM4 reports them.
 
 | device | slow_cold VDS, VDSAT (V) | slow_cold margin (mV) | fast_hot VDS, VDSAT (V) | fast_hot margin (mV) |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # VREF spread by device group
 
-Made by `make mismatch-groups` at commit f17151a. The `dc` bench at tt (1.2 V setting, schematic) was taken from `signoff sim signoff/charm.toml dc --corner tt --schematic --samples 2` and rerun with 30 seeds for each group, on copies of the kit's model cells for the 5 V MOSFETs, `res_high_po` and the pnp in which the mismatch term is scaled by a switch on each instance. Only one group's switch is on in each run, so a seed gives every group the draw it has in the full sample.
+Made by `make mismatch-groups` at commit 2a7991a. The `dc` bench at tt (1.2 V setting, schematic) was taken from `signoff sim signoff/charm.toml dc --corner tt --schematic --samples 2` and rerun with 30 seeds for each group, on copies of the kit's model cells for the 5 V MOSFETs, `res_high_po` and the pnp in which the mismatch term is scaled by a switch on each instance. Only one group's switch is on in each run, so a seed gives every group the draw it has in the full sample.
 
 | group | instances | sigma of vref_error_pct | share of the variance |
 |---|---:|---:|---:|
@@ -20,7 +20,7 @@ Made by `make mismatch-groups` at commit f17151a. The `dc` bench at tt (1.2 V se
 | bias generator | 40 | 0.000 | 0% |
 | core copy, threshold, comparator, cascode bias | 51 | 0.000 | 0% |
 | output switches and decoder | 33 | 0.000 | 0% |
-| level shifters and the rest | 19 | 0.000 | 0% |
-| every group at once | 268 | 0.339 | 100% |
+| level shifters and the rest | 191 | 0.000 | 0% |
+| every group at once | 440 | 0.339 | 100% |
 
-The groups' sigmas add in quadrature to 0.407, against 0.339 with every group at once. The full case with seed 1 gives back the signoff sample's vref_error_pct of -0.353766.
+The groups' sigmas add in quadrature to 0.407, against 0.339 with every group at once. The full case with seed 1 gives back the signoff sample's vref_error_pct of -0.353767.
