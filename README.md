@@ -52,7 +52,7 @@ All figures are from `signoff run signoff/charm.toml -j 8` at commit 2a7991a, re
 
 The level-shift, OK-edge, buffer-clearance and lockout rows are the project's own (from the design review). The start-up rows fail a start unless VREF ends within 1% of its operating point, OK rises exactly once, and READY rises exactly once, after VREF is within 1% of its final value, and stays high.
 
-The wake-up at typical, from `make wakeup` on the circuit of commit 920ff5f (bench `enable`, tt, core extracted, sequencer in Icarus):
+The wake-up at typical, from `make wakeup` at commit dd449ef, whose circuit is that of commit 2a7991a (bench `enable`, tt, core extracted, sequencer in Icarus):
 
 ![wake-up at typical](doc/wakeup.png)
 
@@ -146,7 +146,7 @@ These make targets run outside CI and write their results, failures too, into `r
 | `make datasheet-plots` | `doc/*.png` | the datasheet's plots from the folder of a recorded `signoff run` (`DATASHEET_RUN`, default `build/signoff/charm`) |
 | `make core-picture` | `doc/core_layout.png` | the picture of the drawn core |
 
-The start-up campaign at commit 920ff5f has no failure in 600 runs, with READY judged in each: READY rises 74.5 to 115.5 us after the EN edge and 78.5 to 105.5 us after the start of the ramp. The crossings at the same commit meet every row that they judge, and the lockout rises at 2.41 to 2.44 V there. The brown-out campaign at commit 2a7991a has no failure in 90 runs: OK is high for at most 0.13 us below the trip found on the 1 ms ramp itself, and the rising trips on that ramp, where the rising filter's delay of some microseconds adds to them, are 2.36 to 2.54 V. With the first lockout, 22 of the 90 rising trips there were above 2.55 V.
+The start-up campaign at commit dd449ef, whose circuit is that of commit 2a7991a, has no failure in 600 runs, with READY judged in each: READY rises 74.5 to 115.5 us after the EN edge and 78.5 to 105.5 us after the start of the ramp. The crossings at commit 2a7991a end with exit status 0 at every crossing, and the lockout rises at 2.41 to 2.44 V there. The brown-out campaign at commit 2a7991a has no failure in 90 runs: OK is high for at most 0.13 us below the trip found on the 1 ms ramp itself, and the rising trips on that ramp, where the rising filter's delay of some microseconds adds to them, are 2.36 to 2.54 V. With the first lockout, 22 of the 90 rising trips there were above 2.55 V.
 
 `runs/signoff_first_cut.md` and `runs/lvlup_crossings.md` are the first cut's records, `runs/signoff_extracted.md` the first run with the core extracted, `runs/signoff_sequenced.md` the first run with the sequencer, `runs/signoff_lockout.md` the run behind the table above, and `runs/ci_time.md` the clean-clone CI times on that circuit.
 

@@ -85,7 +85,7 @@ EN is released after at least 2 us of power-down, with 10 pF on VREF.
 | READY after the EN edge | 95.5 | 107.5 | 74.5 | us | extracted, sequencer in Icarus |
 | READY after the start of a 10 us supply ramp, sample 1 | 86.5 | 103.5 | 79.5 | us | extracted, sequencer in Icarus |
 
-Every start, from enable and from the 10 us supply ramp, ends within 1% of the correct state at every corner, setting and sample (10 samples a corner), and READY rises once, after VREF is within 1% of its final value, and stays high. Over those samples READY rises 74.5 to 112.5 us after the EN edge, and at most 103.5 us after the start of the ramp. OK rises when the comparator sees the normal state and the lockout sees VDD above its trip, and READY follows 66 clock cycles later (two for the synchroniser and COUNT = 64). A start-up campaign of 100 samples a corner from enable and from the ramp, 1.2 V setting, had no failure in 600 runs, READY included (`runs/startup_campaign.md`, commit 920ff5f).
+Every start, from enable and from the 10 us supply ramp, ends within 1% of the correct state at every corner, setting and sample (10 samples a corner), and READY rises once, after VREF is within 1% of its final value, and stays high. Over those samples READY rises 74.5 to 112.5 us after the EN edge, and at most 103.5 us after the start of the ramp. OK rises when the comparator sees the normal state and the lockout sees VDD above its trip, and READY follows 66 clock cycles later (two for the synchroniser and COUNT = 64). A start-up campaign of 100 samples a corner from enable and from the ramp, 1.2 V setting, had no failure in 600 runs, READY included (`runs/startup_campaign.md`, commit dd449ef, whose circuit is that of commit 2a7991a): over those runs READY rises 74.5 to 115.5 us after the EN edge and 78.5 to 105.5 us after the start of the ramp.
 
 READY falls within one clock cycle of OK or EN falling, because a low level on either clears the synchroniser at once. The sequencer's own bench checks this for an OK dip of 50 ns and of 5 ns, shorter than a clock period.
 
