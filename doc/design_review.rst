@@ -51,7 +51,7 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
      - The CPU budget closes only if one start-up transient stays under 20 s.
      - minor
      - Time the first ``enable`` bench and the whole run.
-     - ``make wakeup`` ran the three settings of ``enable`` at tt in 20 s of wall time, about 7 s a transient. The whole of CI, pytest and ``signoff run`` with its planted fault, took 9 min 35 s on 8 cores (``runs/signoff_first_cut.md``). With the core extracted from its layout, the lockout and the brown-out bench, ``.ci/run`` on a clean clone took 18 min 53 s on 8 cores at commit 80a4427 (spec rows 795 s, planted fault 321 s, the core's own configuration under a minute). With the sequencer in the transistor benches, the model and the flow, it took 21 min 16 s at commit d3f1521 (spec rows 1165 s, three planted faults 95 s, ``runs/signoff_sequenced.md``). The sequenced ``enable`` and ``ramp`` windows run to 160 us, against 102 us before, so that READY rises inside them, and the driven clock nearly doubles their time steps (15,500 against about 8,400 for the 1.2 V wake-up at tt). With the rebuilt lockout and its trip rows at three corners it took 24 min 44 s at commit 2a7991a (spec rows 1366 s, three planted faults 101 s, ``runs/signoff_lockout.md``), inside the plan's 30 minutes. Three earlier clean-clone runs of the same design, at commits of a session that did not land, took 23 min 31 s to 33 min 2 s (``runs/ci_time.md``); that spread was not analysed.
+     - ``make wakeup`` ran the three settings of ``enable`` at tt in 20 s of wall time, about 7 s a transient. The whole of CI, pytest and ``signoff run`` with its planted fault, took 9 min 35 s on 8 cores (``runs/signoff_first_cut.md``). With the core extracted from its layout, the lockout and the brown-out bench, ``.ci/run`` on a clean clone took 18 min 53 s on 8 cores at commit 80a4427 (spec rows 795 s, planted fault 321 s, the core's own configuration under a minute). With the sequencer in the transistor benches, the model and the flow, it took 21 min 16 s at commit d3f1521 (spec rows 1165 s, three planted faults 95 s, ``runs/signoff_sequenced.md``). The sequenced ``enable`` and ``ramp`` windows run to 160 us, against 102 us before, so that READY rises inside them, and the driven clock nearly doubles their time steps (15,500 against about 8,400 for the 1.2 V wake-up at tt). With the rebuilt lockout and its trip rows at three corners it took 24 min 44 s at commit 2a7991a (spec rows 1366 s, three planted faults 101 s, ``runs/signoff_lockout.md``), inside the plan's 30 minutes, and 28 min 52 s at commit d8cbedd with the same circuit and the same figure in every row (spec rows 1626 s, three planted faults 87 s). Three earlier clean-clone runs of the same design, at commits of a session that did not land, took 23 min 31 s to 33 min 2 s (``runs/ci_time.md``); that spread was not analysed.
    * - S1
      - The EN level shifter is never run at VDD 3.6 V with VDDL 1.62 V, slow and cold, where its VDDL-driven NMOS must overpower a PMOS with much more overdrive.
      - serious

@@ -115,7 +115,7 @@ python3 -m pip install -r requirements.txt && make wakeup
 make test
 ```
 
-`make wakeup` draws the core, compiles the sequencer, simulates the macro waking up at typical for every setting and writes `doc/wakeup.png`. `make test` runs the pytest cases, draws the core, compiles the sequencer for the benches, and then runs `signoff run`, whole, on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A row left open in `signoff/pending` would make the last line SIGNOFF OPEN; today `signoff/pending` is empty, and the last line of both `signoff/charm.toml` and `signoff/charm_core.toml` is SIGNOFF PASS. CI (`.ci/run`) installs what it uses and calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 24 min 44 s on 8 cores at commit 2a7991a, of which the macro's spec rows take 22 min 46 s and its three planted faults 1 min 41 s (`runs/signoff_lockout.md`), inside the 30 minutes of the plan. Three earlier clean-clone runs of the same design, at commits of a session that did not land, took 23 min 31 s to 33 min 2 s; `runs/ci_time.md` gives their times and each bench's span in the run at 2a7991a. The spread of these times was not analysed. No sample count was cut.
+`make wakeup` draws the core, compiles the sequencer, simulates the macro waking up at typical for every setting and writes `doc/wakeup.png`. `make test` runs the pytest cases, draws the core, compiles the sequencer for the benches, and then runs `signoff run`, whole, on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A row left open in `signoff/pending` would make the last line SIGNOFF OPEN; today `signoff/pending` is empty, and the last line of both `signoff/charm.toml` and `signoff/charm_core.toml` is SIGNOFF PASS. CI (`.ci/run`) installs what it uses and calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 24 min 44 s on 8 cores at commit 2a7991a, of which the macro's spec rows take 22 min 46 s and its three planted faults 1 min 41 s (`runs/signoff_lockout.md`), inside the 30 minutes of the plan, and 28 min 52 s at commit d8cbedd, with the same circuit and the same figure in every row. Three earlier clean-clone runs of the same design, at commits of a session that did not land, took 23 min 31 s to 33 min 2 s; `runs/ci_time.md` gives their times, the run at d8cbedd, and each bench's span in the run at 2a7991a. The spread of these times was not analysed. No sample count was cut.
 
 One bench at one corner runs with `signoff sim signoff/charm.toml BENCH --corner tt`.
 

@@ -27,6 +27,10 @@ The span of each bench's run folders in this run, first to last file written, fr
 
 The three transient benches with mismatch samples, `enable`, `ramp` and `margins`, run one after the other and take 1221 s of the 1366 s; the other benches fill the last two and a half minutes.
 
+## The run at d8cbedd
+
+Made the same way on a clean clone of commit d8cbedd, whose circuit, benches and sign-off configuration are those of 2a7991a (the commits between change records and documentation only), on 2026-12-25 from 16:19:04 UTC, with nothing else running on the machine. `.ci/run` exited 0 in 28 min 52 s (read from `time`). pytest: 274 passed. `signoff/charm.toml`: SIGNOFF PASS, spec rows 27 of 27 in 1626 s, planted faults 3 of 3 in 87 s. `signoff/charm_core.toml`: SIGNOFF PASS. Its `spec/table.md` has the same 31 lines, figure for figure, as the table in `runs/signoff_lockout.md` (compared line by line by a short script). Each bench's span was not taken for this run, and why its spec rows took 260 s longer than at 2a7991a was not analysed.
+
 ## Earlier clean-clone runs of the same design
 
 Three earlier clean-clone runs were made by a session whose commits did not land: it was cut off while its hand-in was checked, and its work was recovered as uncommitted changes and committed again as 2a7991a (design) and the documentation commits after it. Their commits, 920ff5f, 8c6fff8 and fb5f7ef, are not in this repository. Their times were written down in that session:
