@@ -152,4 +152,4 @@ The start-up campaign at commit dd449ef, whose circuit is that of commit 2a7991a
 
 ## Open items
 
-`signoff/pending` lists every row that still fails, and `make test` prints it. Today it is empty: every row is met, and both configurations end SIGNOFF PASS. Every part of the specification is built. The stretch row on the supply disturbance is missed (10.4 mV against 5 mV at slow_cold), and as a stretch row it gates nothing. The enabled supply current, which the specification bounds at typical only, is 60.1 uA at fast_hot. The EA's share of the VREF spread is 0.29% sigma against its 0.25% budget, which no row judges, and the loop gain is 75.5 dB at slow_cold against the 80 dB that the plan budgets.
+`signoff/pending` lists every row that still fails, and `make test` prints it. Today it is empty: every row is met, and both configurations end SIGNOFF PASS. Every part of the specification is built. The stretch row on the supply disturbance is missed (10.4 mV against 5 mV at slow_cold), and as a stretch row it gates nothing. The enabled supply current, which the specification bounds at typical only, is 60.1 uA at fast_hot (`idd_ua` in the `current` bench's fast_hot run log of the sign-off run at 2a7991a, core extracted; no row judges it and no committed record keeps it). The EA's share of the VREF spread is 0.29% sigma against its 0.25% budget, which no row judges, and the loop gain is 75.5 dB at slow_cold against the 80 dB that the plan budgets.

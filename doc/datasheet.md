@@ -72,7 +72,7 @@ The three signed-off corners are tt (3.3 V, 27 C), slow_cold (ss devices, 2.7 V,
 | OK high below the falling trip | ramps of 10 us to 10 ms, dips to 2.2, 1.8, 1.0 and 0 V, nominal sample | 0.04 | 0.06 | 0.33 | us | extracted, sequencer as gates |
 | model against transistors | VREF over -40 to 125 C, tt | | 0.057 | | mV | model and extracted |
 
-The stretch row on the supply disturbance is missed at slow_cold (10.4 mV against 5 mV). The specification bounds the enabled supply current at typical only; the 60.1 uA at fast_hot (3.6 V, 125 C) is given for the user's budget. The 3 sigma row is met as a stretch row (1.5%).
+The stretch row on the supply disturbance is missed at slow_cold (10.4 mV against 5 mV). The specification bounds the enabled supply current at typical only; the 60.1 uA at fast_hot (3.6 V, 125 C) is given for the user's budget. It is `idd_ua` in the `current` bench's fast_hot run log of the same sign-off run; no row judges it and no committed record keeps it. The 3 sigma row is met as a stretch row (1.5%).
 
 ## Start-up and READY timing
 
