@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 WAKEUP := build/wakeup
 
-.PHONY: all wakeup test pytest signoff lock clean rtl model-records datasheet-plots headroom mismatch-groups crossings startup-campaign weak-state brownout-campaign
+.PHONY: all wakeup test pytest signoff lock clean rtl model-records datasheet-plots headroom mismatch-groups crossings startup-campaign weak-state brownout-campaign spread figures-record tc-crossings
 
 all: wakeup
 
@@ -166,3 +166,32 @@ DATASHEET_RUN ?= build/signoff/charm
 DATASHEET_NOTE ?=
 datasheet-plots:
 	$(PYTHON) -m charm.plot_datasheet $(DATASHEET_RUN) doc --note "$(DATASHEET_NOTE)"
+
+# the untrimmed VREF spread at the extreme corners, 30 samples each, core extracted
+SPREAD := build/records/spread
+SPREAD_SIM := signoff sim signoff/charm.toml dc --corner slow_cold,fast_hot --samples 30 -j $(JOBS)
+spread: layout rtl
+	rm -rf $(SPREAD) && mkdir -p $(SPREAD)
+	$(SPREAD_SIM) --out $(SPREAD)/run > $(SPREAD)/sim.log 2>&1; echo "$$?" > $(SPREAD)/status
+	{ echo "# Untrimmed VREF spread at slow_cold and fast_hot"; echo; \
+	  echo "Made by \`make spread\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench charm layout || echo ' with uncommitted changes'), from \`$(SPREAD_SIM)\` (exit status $$(cat $(SPREAD)/status)), with the core as drawn and extracted. The 1.2 V setting and CURV high; sample N runs with seed N. The \`vref_3sigma\` row is the specification's stretch row, which the sign-off run judges at tt; here signoff judges it at these two corners."; echo; \
+	  echo "What signoff printed:"; echo; echo '```'; grep -v '^Not a sign-off' $(SPREAD)/sim.log; echo '```'; } > runs/spread.md.new
+	mv runs/spread.md.new runs/spread.md
+
+# every figure that the benches printed in the last sign-off run of the macro
+FIGURES_RUN ?= build/signoff/charm
+FIGURES_NOTE ?= signoff run signoff/charm.toml, as make test ran it in this checkout
+figures-record:
+	$(PYTHON) -m charm.figures $(FIGURES_RUN) runs/figures_$$(git rev-parse --short HEAD).txt \
+		--made-by "The run is $(FIGURES_NOTE), at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench charm layout signoff || echo ' with uncommitted changes')."
+
+# VREF over temperature, CURV high and low, at the crossings of the specification's ranges
+TC_CROSSINGS := build/records/tc_crossings
+TC_CROSSINGS_SIM := signoff sim bench/records.toml tc --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 -j $(JOBS)
+tc-crossings: layout rtl
+	rm -rf $(TC_CROSSINGS) && mkdir -p $(TC_CROSSINGS)
+	$(TC_CROSSINGS_SIM) --out $(TC_CROSSINGS)/run > $(TC_CROSSINGS)/sim.log 2>&1; echo "$$?" > $(TC_CROSSINGS)/status
+	{ echo "# Curvature compensation at the crossings"; echo; \
+	  echo "Made by \`make tc-crossings\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip bench charm layout || echo ' with uncommitted changes'), from \`$(TC_CROSSINGS_SIM)\` (exit status $$(cat $(TC_CROSSINGS)/status)), with the core as drawn and extracted, nominal sample. The corners are defined in \`bench/records.toml\`. \`tc_ppm\` is the box TC with CURV high and \`tc_plain_ppm\` with CURV low; the lift is VREF with CURV high less VREF with CURV low. Rows that the lock judges with samples are printed but not judged here."; echo; \
+	  echo "What signoff printed:"; echo; echo '```'; grep -v '^Not a sign-off' $(TC_CROSSINGS)/sim.log; echo '```'; } > runs/tc_crossings.md.new
+	mv runs/tc_crossings.md.new runs/tc_crossings.md

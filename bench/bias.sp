@@ -6,7 +6,8 @@ vdd1 vdd1_src 0 {vdd}
 rdd1 vdd1_src vdd1 1
 ven1 en1_src 0 dc {vddl} pwl(0 0 1u 0 1.01u {vddl})
 ren1 en1_src en1 1k
-xenable vdd1 0 vddl en1 sel1 0 vref1 ok1 charm
+rcurv1 vdd1 curv1 1k
+xenable vdd1 0 vddl en1 sel1 0 curv1 vref1 ok1 charm
 cload1 vref1 0 10p
 
 * macro with EN high under a 10 us supply ramp
@@ -14,7 +15,8 @@ vdd2 vdd2_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rdd2 vdd2_src vdd2 1
 ven2 en2_src 0 {vddl}
 ren2 en2_src en2 1k
-xramp vdd2 0 vddl en2 sel1 0 vref2 ok2 charm
+rcurv2 vdd2 curv2 1k
+xramp vdd2 0 vddl en2 sel1 0 curv2 vref2 ok2 charm
 cload2 vref2 0 10p
 
 vddl vddl 0 {vddl}
@@ -43,6 +45,15 @@ meas tran end_enable avg drop_enable from=28u to=30u
 meas tran end_ramp avg drop_ramp from=28u to=30u
 let enable_error_pct = abs(end_enable/$op_enable - 1)*100
 let ramp_error_pct = abs(end_ramp/$op_ramp - 1)*100
+
+* Two zero states would agree, so the operating point itself must be running: the
+* drop is 75 to 191 mV over the corners, and under 30 mV or over 400 mV fails both.
+let op_running = $bias_drop gt 30 & $bias_drop lt 400
+if op_running = 0
+  echo "bias: the operating point's drop of $bias_drop mV is outside 30 to 400 mV"
+  let enable_error_pct = 999
+  let ramp_error_pct = 999
+end
 echo "start_error_pct = $&enable_error_pct"
 echo "start_error_pct = $&ramp_error_pct"
 echo "bias_drop_mv = $bias_drop"

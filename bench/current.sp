@@ -13,7 +13,25 @@ rsel0 0 sel0 1k
 ven en_src 0 pwl(0 0 {en_release} 0 {en_release+10n} {vddl})
 ren en_src en 1k
 
-xdut vdd 0 vddl en sel1 sel0 vref ok charm
+rcurv vdd curv 1k
+
+* the macro as charm wires it, each block's VDD through an ammeter of its own
+vlvlup vdd vdd_lvlup 0
+vbias vdd vdd_bias 0
+vea vdd vdd_ea 0
+vcore vdd vdd_core 0
+vout vdd vdd_out 0
+vcurv vdd vdd_curv 0
+vuvlo vdd vdd_uvlo 0
+vlvldn vdd vdd_lvldn 0
+xlvlup vddl vdd_lvlup 0 en ena enb charm_lvlup
+xbias vdd_bias 0 ena enb vbp vbn charm_bias
+xea vdd_ea 0 ena enb y x gate vbp vbn charm_ea
+xcore vdd_core 0 ena enb gate vbp vbn x y iout okh charm_core
+xout vdd_out 0 ena enb iout sel1 sel0 vref charm_out
+xcurv vdd_curv 0 ena curv gate vbp iout charm_curv
+xuvlo vdd_uvlo 0 ena enb vbp uvok charm_uvlo
+xlvldn vdd_lvldn vddl 0 okh uvok ena ok charm_lvldn
 cload vref 0 10p
 cok ok 0 50f
 
@@ -21,7 +39,8 @@ cok ok 0 50f
 
 .control
 set num_threads=1
-save vdd#branch vddl#branch vref ok
+save vdd#branch vddl#branch vref ok vlvlup#branch vbias#branch vea#branch vcore#branch
++ vout#branch vcurv#branch vuvlo#branch vlvldn#branch
 
 * enabled
 tran 10n 100u
@@ -39,6 +58,17 @@ else
   echo "current: not in the normal state from 80 to 100 us, VREF $&vref_end V, least OK $&ok_low V"
 end
 echo "idd_ua = $&idd_ua"
+
+* each block's share of the VDD current; the core's includes the OUT leg into R4
+foreach block lvlup bias ea core out curv uvlo lvldn
+  let share_run = 0
+  meas tran share_run avg v{$block}#branch from=80u to=100u
+  let share_ua = 9999
+  if idd_ua lt 9999
+    let share_ua = 1e6*share_run
+  end
+  echo "share_{$block}_ua = $&share_ua"
+end
 
 * powered down
 * The save list must be given again after reset, because reset clears it.

@@ -11,7 +11,8 @@ vsel1 sel1_src 0 {vdd}
 rsel1 sel1_src sel1 1k
 vsel0 sel0 0 0
 
-xdut vdd 0 vddl en sel1 sel0 vref ok charm
+rcurv vdd curv 1k
+xdut vdd 0 vddl en sel1 sel0 curv vref ok charm
 cload vref 0 10p
 
 * second core held in its zero state by its mirror gates, for the comparator's
@@ -45,7 +46,7 @@ let vdd = vdd_level
 print vdd vm vcmp vx vy ve2 cout > margins_op.txt
 set vx_normal = $&vx
 * A slow ramp converges where a dc sweep of the whole macro does not.
-tran 50n 150u
+tran 100n 150u
 let vm_forced = v(xprobe.vm)
 let cout = v(xprobe.cout)
 let buf = v(xprobe.buf)

@@ -19,7 +19,8 @@ rsel0 sel0_src sel0 1k
 ven en_src 0 {vddl}
 ren en_src en 1k
 
-xdut vdd 0 vddl en sel1 sel0 vref ok charm
+rcurv vdd curv 1k
+xdut vdd 0 vddl en sel1 sel0 curv vref ok charm
 cload vref 0 10p
 cok ok 0 50f
 .include clock.inc
@@ -39,7 +40,7 @@ if reference = 1
   print vref xdut.okh > ref.txt
 else
   save vdd vref ok en ready xdut.xcore.vm xdut.xcore.vcmp xdut.x xdut.okh
-  tran 20n 160u
+  tran 100n 160u
   wrdata wave.txt vref ok en ready xdut.xcore.vm xdut.xcore.vcmp xdut.x xdut.okh vdd
 end
 .endc

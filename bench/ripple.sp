@@ -15,7 +15,8 @@ ren en_src en 1k
 rsel1 vdd sel1 1k
 rsel0 0 sel0 1k
 
-xdut vdd 0 vddl en sel1 sel0 vref ok charm
+rcurv vdd curv 1k
+xdut vdd 0 vddl en sel1 sel0 curv vref ok charm
 cload vref 0 10p
 cok ok 0 50f
 

@@ -1,4 +1,4 @@
-CHARM VREF over temperature, 1.2 V setting
+CHARM VREF over temperature, 1.2 V setting, CURV high and low
 .include ../ip/charm.spice
 
 * supplies and straps
@@ -10,8 +10,10 @@ ren en_src en 1k
 vsel1 sel1_src 0 {vdd}
 rsel1 sel1_src sel1 1k
 vsel0 sel0 0 0
+vcurv curv_src 0 {vdd}
+rcurv curv_src curv 1k
 
-xdut vdd 0 vddl en sel1 sel0 vref ok charm
+xdut vdd 0 vddl en sel1 sel0 curv vref ok charm
 cload vref 0 10p
 
 .nodeset v(xdut.x)=0.65 v(xdut.y)=0.65 v(xdut.gate)={vdd-1.4} v(xdut.xcore.vm)=1.0
@@ -22,7 +24,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vref
-dc temp -40 125 5
+dc temp -40 125 11
 wrdata tc.txt vref
+
+* plain curve
+alter vcurv dc=0
+dc temp -40 125 11
+wrdata tc_plain.txt vref
 .endc
 .end

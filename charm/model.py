@@ -20,6 +20,12 @@ RM_UNITS = 84
 R6_UNITS = 12
 COPY_SHARE = 0.5
 
+# R1 and each R4 segment end in one short trim unit, lengths in um. A short unit
+# is mostly head, whose resistance has no temperature coefficient in the kit, so
+# it is run as a unit of its own rather than counted as a share of a long one.
+R1_TRIM_L = 0.55
+R4_TRIM_L = 0.9
+
 # Emitter currents of the unit runs, ten a decade from 32 nA to 32 uA. They are
 # rounded as the deck prints them, so that the model reads the very grid simulated.
 CURRENT_GRID = tuple(float(f"{10 ** (-7.5 + step / 10):.6e}") for step in range(31))
@@ -37,17 +43,19 @@ def thermal_voltage(temperature):
 
 
 class UnitDevices:
-    """One pnp unit, eight in parallel and one resistor unit, at one temperature.
+    """One pnp unit, eight in parallel, one resistor unit and the trim units, at one temperature.
 
     vbe_one and vbe_eight are the emitter voltages at the grid currents, the eight
-    units carrying that current between them.
+    units carrying that current between them. r1_trim and r4_trim are the trim units
+    of R1 and of an R4 segment, zero for strings without one.
     """
 
-    def __init__(self, temperature, currents, vbe_one, vbe_eight, r_unit):
+    def __init__(self, temperature, currents, vbe_one, vbe_eight, r_unit, r1_trim=0.0,
+                 r4_trim=0.0):
         if not len(currents) == len(vbe_one) == len(vbe_eight) >= 3:
             raise ModelError(f"unit tables at {temperature:g} C differ in length or have "
                              f"fewer than 3 currents")
-        values = list(currents) + list(vbe_one) + list(vbe_eight) + [r_unit]
+        values = list(currents) + list(vbe_one) + list(vbe_eight) + [r_unit, r1_trim, r4_trim]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise ModelError(f"unit tables at {temperature:g} C hold a value that is not a number")
         if min(currents) <= 0 or any(after <= before for before, after in zip(currents, currents[1:])):
@@ -57,11 +65,15 @@ class UnitDevices:
                 raise ModelError(f"VBE of {name} at {temperature:g} C does not rise with current")
         if not r_unit > 0:
             raise ModelError(f"resistor unit at {temperature:g} C is {r_unit:g} Ohm")
+        if r1_trim < 0 or r4_trim < 0:
+            raise ModelError(f"trim units at {temperature:g} C are {r1_trim:g} and {r4_trim:g} Ohm")
         self.temperature = temperature
         self.currents = list(currents)
         self.vbe_one = list(vbe_one)
         self.vbe_eight = list(vbe_eight)
         self.r_unit = r_unit
+        self.r1_trim = r1_trim
+        self.r4_trim = r4_trim
         self._logs = [math.log(current) for current in currents]
 
     def vbe(self, current, units=1):
@@ -92,12 +104,22 @@ class UnitDevices:
     def resistance(self, units):
         return units * self.r_unit
 
+    def r1(self):
+        return self.resistance(R1_UNITS) + self.r1_trim
+
+    def r4(self):
+        return R4_SEGMENTS * (self.resistance(R4_SEGMENT_UNITS) + self.r4_trim)
+
 
 class CorePoint:
-    """Operating point of the core and the output string from the model."""
+    """Operating point of the core and the output string from the model.
+
+    The lift current joins the OUT leg at IOUT only, so VREF = (I_out + I_lift) R4
+    while the copy and the threshold never see it.
+    """
 
     def __init__(self, temperature, q1_current, q2_current, vx, vy, leg_current, out_current,
-                 r_unit):
+                 lift_current, unit):
         self.temperature = temperature
         self.q1_current = q1_current
         self.q2_current = q2_current
@@ -105,22 +127,24 @@ class CorePoint:
         self.vy = vy
         self.leg_current = leg_current
         self.out_current = out_current
-        self.vref = out_current * R4_UNITS * r_unit
-        self.vm = COPY_SHARE * leg_current * RM_UNITS * r_unit
-        self.r2_share = vx / (R2_UNITS * r_unit) / leg_current
+        self.lift_current = lift_current
+        self.vref = (out_current + lift_current) * unit.r4()
+        self.vm = COPY_SHARE * leg_current * unit.resistance(RM_UNITS)
+        self.r2_share = vx / unit.resistance(R2_UNITS) / leg_current
 
     def tap(self, share):
         return self.vref * share
 
 
-def solve_core(unit, offset=0.0, y_mismatch=0.0, out_mismatch=0.0):
+def solve_core(unit, offset=0.0, y_mismatch=0.0, out_mismatch=0.0, lift_current=0.0):
     """Solve the core at one temperature.
 
     offset is the EA input offset, VY less VX. y_mismatch and out_mismatch are the
     Y and OUT leg currents relative to the X leg, less one. The X leg carries
-    VX/R2 + I1, the Y leg VY/R3 + I2, and I2 R1 = VY - VBE8(I2).
+    VX/R2 + I1, the Y leg VY/R3 + I2, and I2 R1 = VY - VBE8(I2). lift_current is
+    the curvature block's current into IOUT.
     """
-    r1 = unit.resistance(R1_UNITS)
+    r1 = unit.r1()
     r2 = unit.resistance(R2_UNITS)
     r3 = unit.resistance(R3_UNITS)
 
@@ -144,7 +168,7 @@ def solve_core(unit, offset=0.0, y_mismatch=0.0, out_mismatch=0.0):
     q1_current = math.exp(find_root(residual, low, high, f"core at {unit.temperature:g} C"))
     vx, vy, leg_current, q2_current = legs(q1_current)
     return CorePoint(unit.temperature, q1_current, q2_current, vx, vy, leg_current,
-                     leg_current * (1 + out_mismatch), unit.r_unit)
+                     leg_current * (1 + out_mismatch), lift_current, unit)
 
 
 def find_root(function, low, high, what, tolerance=1e-13):
@@ -173,6 +197,49 @@ def find_root(function, low, high, what, tolerance=1e-13):
                 f_high /= 2
             side = 1
     raise ModelError(f"{what}: no convergence")
+
+
+class CurvatureLift:
+    """Current of charm_curv into IOUT, I = A exp(-B / T), from its run over temperature.
+
+    The exponential device sees a fixed share of a VBE less gate drive than its
+    reference, and VBE falls near linearly with T, so ln I is near a straight line
+    in 1/T. The line is fitted in log space over every run temperature.
+    """
+
+    def __init__(self, temperatures, currents):
+        if not len(temperatures) == len(currents) >= 3:
+            raise ModelError(f"lift fit needs equal lists of at least 3 temperatures and "
+                             f"currents, not {len(temperatures)} and {len(currents)}")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value)
+                   for value in list(temperatures) + list(currents)):
+            raise ModelError("lift table holds a value that is not a number")
+        for temperature, current in zip(temperatures, currents):
+            if not current > 0:
+                raise ModelError(f"lift current at {temperature:g} C is {current:.4g} A; "
+                                 f"the block is off or its table is not the run's")
+        if len(set(temperatures)) != len(temperatures):
+            raise ModelError("lift table repeats a temperature")
+        self.temperatures = list(temperatures)
+        self.currents = list(currents)
+
+        # ln I = ln A - B x with x = 1/T
+        # Each point is weighted by its current squared, so that the fit holds the
+        # error in amps rather than in ratio. The hot end, where the lift counts,
+        # then sets the line, and the picoamps of the cold end cannot tilt it.
+        inverse = [1 / (temperature + KELVIN) for temperature in temperatures]
+        logs = [math.log(current) for current in currents]
+        weights = [(current / max(currents)) ** 2 for current in currents]
+        total = sum(weights)
+        centre_x = sum(w * x for w, x in zip(weights, inverse)) / total
+        centre_y = sum(w * y for w, y in zip(weights, logs)) / total
+        slope = (sum(w * (x - centre_x) * (y - centre_y) for w, x, y in zip(weights, inverse, logs))
+                 / sum(w * (x - centre_x) ** 2 for w, x in zip(weights, inverse)))
+        self.activation = -slope
+        self.amplitude = math.exp(centre_y - slope * centre_x)
+
+    def current(self, temperature):
+        return self.amplitude * math.exp(-self.activation / (temperature + KELVIN))
 
 
 def bias_current(unit, vcmp, ve3):
@@ -297,7 +364,7 @@ def resistor_share(values):
 # parameters of one corner, as the bench writes them
 
 class Parameters:
-    """Block-run figures of one corner: unit devices, EA offset, threshold and comparator.
+    """Block-run figures of one corner: unit devices, EA offset, lift, threshold and comparator.
 
     Lists named after temperatures run over every temperature of the unit runs, and
     those of the comparator and threshold over the two ends only. A seeds list holds
@@ -305,8 +372,9 @@ class Parameters:
     """
 
     FIELDS = ("corner", "vdd", "temperatures", "currents", "vbe_one", "vbe_eight", "r_unit",
-              "ea_offset", "bias_current", "ends", "comparator_offset", "seeds",
-              "ea_offset_seeds", "comparator_offset_seeds", "vcmp_seeds")
+              "r1_trim", "r4_trim", "curv_current", "ea_offset", "bias_current", "ends",
+              "comparator_offset", "seeds", "ea_offset_seeds", "comparator_offset_seeds",
+              "vcmp_seeds")
 
     def __init__(self, **fields):
         missing = [name for name in self.FIELDS if name not in fields]
@@ -314,7 +382,8 @@ class Parameters:
             raise ModelError(f"model parameters lack {', '.join(missing)}")
         self.__dict__.update({name: fields[name] for name in self.FIELDS})
         count = len(self.temperatures)
-        for name in ("vbe_one", "vbe_eight", "r_unit", "ea_offset", "bias_current"):
+        for name in ("vbe_one", "vbe_eight", "r_unit", "r1_trim", "r4_trim", "curv_current",
+                     "ea_offset", "bias_current"):
             if len(getattr(self, name)) != count:
                 raise ModelError(f"model parameter {name} has {len(getattr(self, name))} "
                                  f"entries for {count} temperatures")
@@ -330,9 +399,11 @@ class Parameters:
         for end in self.ends:
             if end not in self.temperatures:
                 raise ModelError(f"end temperature {end:g} C is not among the unit runs")
-        self.units = [UnitDevices(temperature, self.currents, one, eight, r_unit)
-                      for temperature, one, eight, r_unit
-                      in zip(self.temperatures, self.vbe_one, self.vbe_eight, self.r_unit)]
+        self.units = [UnitDevices(temperature, self.currents, one, eight, r_unit, r1_trim, r4_trim)
+                      for temperature, one, eight, r_unit, r1_trim, r4_trim
+                      in zip(self.temperatures, self.vbe_one, self.vbe_eight, self.r_unit,
+                             self.r1_trim, self.r4_trim)]
+        self.lift = CurvatureLift(self.temperatures, self.curv_current)
 
     def index(self, temperature):
         for index, value in enumerate(self.temperatures):
@@ -341,9 +412,10 @@ class Parameters:
         raise ModelError(f"no unit run at {temperature:g} C")
 
     def core(self, temperature, offset=None):
-        """Core at one temperature, with the nominal EA offset unless one is given."""
+        """Core and lift at one temperature, with the nominal EA offset unless one is given."""
         index = self.index(temperature)
-        return solve_core(self.units[index], self.ea_offset[index] if offset is None else offset)
+        return solve_core(self.units[index], self.ea_offset[index] if offset is None else offset,
+                          lift_current=self.lift.current(temperature))
 
     def vcmp(self, temperature):
         index = self.index(temperature)

@@ -24,6 +24,8 @@ SEEDS = tuple(range(1, 13))
 
 RUN_SECONDS = 600
 VREF_RANGE_V = (1.1, 1.3)
+LEG_RANGE_A = (1e-6, 10e-6)
+WHOLE_UNIT_L = (20.0, 40.0)  # resistor units of the strings and of the degeneration
 EA_GATE_BELOW_VDD = 1.95  # as in bench/model/ea.sp
 EA_GATE_TOLERANCE_V = 0.1
 MISMATCH_FLOOR_V = 1e-6
@@ -79,6 +81,42 @@ def pnp_grid():
             lines.append(f"xeight_{index}_{unit} 0 0 eight_{index} sky130_fd_pr__pnp_05v5_W3p40L3p40")
         nodes += [f"one_{index}", f"eight_{index}"]
     return "\n".join(lines), " ".join(nodes)
+
+
+def trim_lengths(text, cell):
+    """Lengths of the res_high_po in one subcircuit of a netlist that are not whole units."""
+    lengths, inside, found = [], False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and "res_high_po" in line:
+            match = re.search(r"\bl\s*=\s*([0-9.eE+-]+)", line)
+            if match is None:
+                raise BenchError(f"{cell}: resistor without a length: {line.strip()}")
+            length = float(match.group(1))
+            if not any(abs(length - whole) < 1e-6 for whole in WHOLE_UNIT_L):
+                lengths.append(length)
+    if not found:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    return sorted(lengths)
+
+
+def check_trims(netlist):
+    """Refuse a netlist whose trim units are not those that the model runs."""
+    text = Path(netlist).read_text()
+    for cell, expected in (("charm_core", [model.R1_TRIM_L]),
+                           ("charm_out", [model.R4_TRIM_L] * model.R4_SEGMENTS)):
+        found = trim_lengths(text, cell)
+        if len(found) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(found, expected)):
+            raise BenchError(f"{cell} in {netlist} has trim units of l = "
+                             f"{', '.join(f'{length:g}' for length in found) or 'none'} um, "
+                             f"while the model runs {', '.join(f'{length:g}' for length in expected)}")
 
 
 def write_deck(name, folder, header, netlist, fields=None):
@@ -140,18 +178,34 @@ def read_temperature_runs(folder, stem, names):
 
 def read_units(folder):
     names = [f"{kind}_{index}" for index in range(len(model.CURRENT_GRID)) for kind in ("one", "eight")]
-    rows = read_temperature_runs(folder, "units", names + ["i(vunit)"])
+    resistors = ["i(vunit)", "i(vtrim1)", "i(vtrim4)"]
+    rows = read_temperature_runs(folder, "units", names + resistors)
     units = []
     for temperature, row in rows.items():
         one = [row[f"one_{index}"] for index in range(len(model.CURRENT_GRID))]
         eight = [row[f"eight_{index}"] for index in range(len(model.CURRENT_GRID))]
-        # vunit holds 1 V across the unit, and its current flows out of its plus node
-        if not row["i(vunit)"] < 0:
-            raise BenchError(f"{folder}: resistor unit current {row['i(vunit)']:g} A at "
-                             f"{temperature:g} C")
-        units.append(model.UnitDevices(temperature, model.CURRENT_GRID, one, eight,
-                                       -1.0 / row["i(vunit)"]))
+        # each source holds 1 V across its unit, and its current flows out of its plus node
+        for name in resistors:
+            if not row[name] < 0:
+                raise BenchError(f"{folder}: resistor current {name} is {row[name]:g} A at "
+                                 f"{temperature:g} C")
+        unit, trim1, trim4 = (-1.0 / row[name] for name in resistors)
+        units.append(model.UnitDevices(temperature, model.CURRENT_GRID, one, eight, unit,
+                                       trim1, trim4))
     return units
+
+
+def read_curv(folder):
+    """{temperature: lift current in A} from the charm_curv run, its core leg checked."""
+    rows = read_temperature_runs(folder, "curv", ["i(vlift)", "i(viout)"])
+    low, high = LEG_RANGE_A
+    for temperature, row in rows.items():
+        # viout takes the core's OUT leg from the cascode, into its plus node
+        if not low < row["i(viout)"] < high:
+            raise BenchError(f"{folder}: the core's OUT leg carries {row['i(viout)']:.4g} A at "
+                             f"{temperature:g} C, outside {low:g} to {high:g} A, so the core is "
+                             f"not in its normal state")
+    return {temperature: row["i(vlift)"] for temperature, row in rows.items()}
 
 
 def read_ea(folder, vdd):
@@ -233,11 +287,16 @@ def main():
     netlist = Path(settings["SIGNOFF_NETLIST"])
     vdd = settings["SIGNOFF_VDD"]
 
-    # unit devices and the nominal blocks
+    # unit devices, the lift and the nominal blocks
+    check_trims(netlist)
     grid, nodes = pnp_grid()
     run_deck(write_deck("units", folder / "units", header, netlist,
-                        {"@PNP_UNITS@": grid, "@PNP_NODES@": nodes}))
+                        {"@PNP_UNITS@": grid, "@PNP_NODES@": nodes,
+                         "@R1_TRIM_L@": f"{model.R1_TRIM_L:g}",
+                         "@R4_TRIM_L@": f"{model.R4_TRIM_L:g}"}))
     units = read_units(folder / "units")
+    run_deck(write_deck("curv", folder / "curv", header, netlist))
+    curv_current = read_curv(folder / "curv")
     run_blocks(folder / "nominal", header, netlist)
     ea_offset = read_ea(folder / "nominal", vdd)
     threshold_runs = read_threshold(folder / "nominal")
@@ -267,7 +326,9 @@ def main():
         corner=settings["SIGNOFF_CORNER"], vdd=vdd, temperatures=list(TEMPERATURES),
         currents=list(model.CURRENT_GRID),
         vbe_one=[unit.vbe_one for unit in units], vbe_eight=[unit.vbe_eight for unit in units],
-        r_unit=[unit.r_unit for unit in units],
+        r_unit=[unit.r_unit for unit in units], r1_trim=[unit.r1_trim for unit in units],
+        r4_trim=[unit.r4_trim for unit in units],
+        curv_current=[curv_current[t] for t in TEMPERATURES],
         ea_offset=[ea_offset[t] for t in TEMPERATURES],
         bias_current=[model.bias_current(unit, threshold_runs[t]["xprobe.vcmp"],
                                          threshold_runs[t]["xprobe.e3"])
@@ -303,7 +364,17 @@ def report(parameters, transistors, spots, bands, resistor_share):
     for share, label in zip(model.TAP_SHARES[:2], ("0p4", "0p8")):
         add(f"vref_model_{label}_27_v = {cores[ROOM_C].tap(share):.6f}  # model, lower taps")
     add(f"leg_current_27_ua = {cores[ROOM_C].leg_current * 1e6:.4f}  # model")
+
     add(f"q1_current_27_ua = {cores[ROOM_C].q1_current * 1e6:.4f}  # model")
+
+    # curvature lift, I_curv R4
+    r4 = {t: unit.r4() for t, unit in zip(parameters.temperatures, parameters.units)}
+    for t in (ROOM_C, ENDS_C[1]):
+        add(f"lift_{end_name(t)}_mv = {cores[t].lift_current * r4[t] * 1e3:.4f}  # model")
+    lift = parameters.lift
+    fit = max(abs(lift.current(t) - run) * r4[t] for t, run in zip(lift.temperatures, lift.currents))
+    add(f"lift_fit_dev_mv = {fit * 1e3:.4f}  # A exp(-B/T) against the charm_curv run")
+    add(f"lift_activation_k = {lift.activation:.1f}  # B")
 
     copy, _ = model.worst_deviation(TEMPERATURES, [cores[t].vm for t in TEMPERATURES],
                                     [transistors[t]["xdut.xcore.vm"] for t in TEMPERATURES])

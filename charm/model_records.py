@@ -83,8 +83,9 @@ def tables(runs, draws=DRAWS):
             f"EA offset, the comparator offset and the threshold is an estimate from "
             f"{' or '.join(str(count) for count in seeds)} mismatch seeds of the block runs, "
             f"and the mean is the nominal sample. Margins are taken at the comparator's trip, "
-            f"VCMP plus its offset. The VREF spread is that of the EA offset alone, because the "
-            f"mirror, resistor and pnp mismatch are not drawn.")
+            f"VCMP plus its offset. VREF holds the curvature lift (CURV high) at its nominal "
+            f"value. The VREF spread is that of the EA offset alone, because the mirror, "
+            f"resistor, pnp and lift mismatch are not drawn.")
     return "\n".join(["## Start-up margins", "", *margin_lines, "",
                       "## VREF spread from the EA offset", "", *vref_lines, "", note])
 

@@ -30,16 +30,21 @@ def corner_tables(spec, bench, name):
 
 def vref_temperature(spec, output, note):
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(5.6, 3.6))
+    figure, axes = plt.subplots(figsize=(5.6, 3.8))
+    plain = corner_tables(spec, "tc", "tc_plain.txt")
     for corner, (table, path) in corner_tables(spec, "tc", "tc.txt").items():
         temps = column(table, "temp-sweep", path)
         vref = [volts * 1e3 for volts in column(table, "vref", path)]
-        axes.plot(temps, vref, marker=".", label=LABELS[corner])
+        line, = axes.plot(temps, vref, marker=".", label=LABELS[corner] + ", CURV high")
+        plain_table, plain_path = plain[corner]
+        axes.plot(column(plain_table, "temp-sweep", plain_path),
+                  [volts * 1e3 for volts in column(plain_table, "vref", plain_path)],
+                  linestyle="--", color=line.get_color(), label=LABELS[corner] + ", CURV low")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV), 1.2 V setting")
     axes.set_title("VREF over temperature " + note, fontsize=9)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -1,4 +1,4 @@
-"""Temperature coefficient of VREF by the box method, from the dc temp sweep."""
+"""Temperature coefficient of VREF by the box method, from the dc temp sweeps with CURV high and low."""
 
 import argparse
 import os
@@ -36,14 +36,30 @@ def box_figures(temperatures, vref):
     }
 
 
-def tc_figures(path):
+def sweep(path):
     table = read_table(path)
-    temperatures = column(table, "temp-sweep", path)
-    vref = column(table, "vref", path)
+    return column(table, "temp-sweep", path), column(table, "vref", path)
+
+
+def tc_figures(path):
+    temperatures, vref = sweep(path)
     try:
         return box_figures(temperatures, vref)
     except WaveformError as problem:
         raise WaveformError(f"{path}: {problem}") from None
+
+
+def lift_figures(compensated_path, plain_path):
+    """VREF with CURV high less VREF with CURV low, at 27 C and at the hot end, in mV."""
+    temperatures, compensated = sweep(compensated_path)
+    plain_temperatures, plain = sweep(plain_path)
+    if plain_temperatures != temperatures:
+        raise WaveformError(f"{plain_path}: its temperatures differ from those of {compensated_path}")
+    return {
+        "lift_27c_mv": (interpolate(temperatures, compensated, ROOM_C)
+                        - interpolate(temperatures, plain, ROOM_C)) * 1e3,
+        "lift_125c_mv": (compensated[-1] - plain[-1]) * 1e3,
+    }
 
 
 def main(argv=None):
@@ -51,14 +67,22 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 
+    folder = Path(args.dir)
     try:
-        figures = tc_figures(Path(args.dir) / "tc.txt")
+        compensated = tc_figures(folder / "tc.txt")
+        plain = tc_figures(folder / "tc_plain.txt")
+        lift = lift_figures(folder / "tc.txt", folder / "tc_plain.txt")
     except WaveformError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
-    print(f"tc_ppm = {figures['tc_ppm']:.4f}")
+
+    print(f"tc_ppm = {compensated['tc_ppm']:.4f}")
     for name in ["vref_27c_v", "vref_min_v", "vref_max_v"]:
-        print(f"{name} = {figures[name]:.7f}")
+        print(f"{name} = {compensated[name]:.7f}")
+    print(f"tc_plain_ppm = {plain['tc_ppm']:.4f}")
+    print(f"vref_plain_27c_v = {plain['vref_27c_v']:.7f}")
+    for name in ["lift_27c_mv", "lift_125c_mv"]:
+        print(f"{name} = {lift[name]:.4f}")
     return 0
 
 

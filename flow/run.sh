@@ -46,6 +46,8 @@ foreach corner $::env(CORNERS) {
 }
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_sdc $::env(SDC_FILE)
+# recovery and removal of the clears count in both slacks
+set sta_recovery_removal_checks_enabled 1
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
@@ -64,9 +66,29 @@ foreach slack [list $setup $hold] {
     error "no constrained path: worst slack $slack"
   }
 }
+
+# READY's fall from EN, OK or rst_n through the clears, over both corners
+# The clear arcs are traced and their false path lifted only after the slacks
+# are taken, and the inputs are launched at the clock edge.
+set sta_preset_clear_arcs_enabled 1
+unset_path_exceptions -through [all_registers -async_pins] -through [all_registers -output_pins]
+set_input_delay 0 -clock clk [get_ports {en ok rst_n}]
+set fall -1
+foreach corner $::env(CORNERS) {
+  foreach path [find_timing_paths -corner $corner -from [get_ports {en ok rst_n}] \
+                  -fall_to [get_ports ready] -path_delay max -group_path_count 3] {
+    set arrival [get_property [lindex [get_property $path points] end] arrival]
+    if { $arrival > $fall } { set fall $arrival }
+  }
+}
+if { $fall < 0 } {
+  error "no path from the inputs to a fall of ready"
+}
+
 set figures [open $::env(WORK_HOME)/figures.txt w]
 puts $figures [format "setup_slack_ns = %.3f" $setup]
 puts $figures [format "hold_slack_ns = %.3f" $hold]
+puts $figures [format "ready_fall_ns = %.3f" $fall]
 close $figures
 EOF
 rm -f "$run/figures.txt"
@@ -77,6 +99,8 @@ setup=$(grep -E '^setup_slack_ns = -?[0-9]+\.[0-9]+$' "$run/figures.txt" || true
 hold=$(grep -E '^hold_slack_ns = -?[0-9]+\.[0-9]+$' "$run/figures.txt" || true)
 [ -n "$setup" ] || fail "no setup slack in $run/figures.txt"
 [ -n "$hold" ] || fail "no hold slack in $run/figures.txt"
+fall=$(grep -E '^ready_fall_ns = [0-9]+\.[0-9]+$' "$run/figures.txt" || true)
+[ -n "$fall" ] || fail "no READY fall time in $run/figures.txt"
 
 # detailed-route violations, from the last iteration the router logged
 violations=$(awk '/DRT-0199/ { count = $NF; sub(/\.$/, "", count) } END { print count }' "$logs/5_2_route.log")
@@ -86,4 +110,5 @@ esac
 
 echo "$setup"
 echo "$hold"
+echo "$fall"
 echo "route_violations = $violations"

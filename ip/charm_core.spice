@@ -2,7 +2,7 @@
 
 .subckt charm_core VDD VSS ENA ENB GATE VBP VBN X Y IOUT OKH
 
-* mirror, two units a leg, one for the copy and one for the cascode bias
+* mirror, two units a leg, two half units for the copy and one for the cascode bias
 * unit w=14 l=14 keeps the W/L of the first cut with three times its gate area
 * Each leg's sources sit on 0.5 V of res_high_po degeneration, so a unit's VT
 * mismatch reaches its current about four times weaker.
@@ -17,7 +17,9 @@ xmo1 mo GATE so VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28
 xmo2 mo GATE so VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdc1 sc dc VSS charm_core_rdeg  ; half the current, twice the resistor
 xdc2 dc VDD VSS charm_core_rdeg
-xmc1 mc GATE sc VDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* The copy is split in two so that its centroid falls on the legs' in the drawn row.
+xmc1 mc GATE sc VDD sky130_fd_pr__pfet_g5v0d10v5 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmc2 mc GATE sc VDD sky130_fd_pr__pfet_g5v0d10v5 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * mirror cascodes, l=4 to keep impact ionisation off the legs
 xcx1 X VBPC mx VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -26,7 +28,8 @@ xcy1 Y VBPC my VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.5
 xcy2 Y VBPC my VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xco1 IOUT VBPC mo VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xco2 IOUT VBPC mo VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcc1 VM VBPC mc VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcc1 VM VBPC mc VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcc2 VM VBPC mc VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias, a replica leg
 * The replica unit copies the leg current into an NMOS mirror, which pulls that
@@ -52,12 +55,15 @@ xq2g VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3 VSS VSS E3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* R1, 5 units; R2/R1 = 9.8 from the tc sweep
+* R1, 5 units (R2/R1 = 9.8 from the tc sweep) and a short trim unit
 xr1a Y r1a VSS sky130_fd_pr__res_high_po w=1 l=20
 xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=1 l=20
 xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=1 l=20
 xr1d r1c r1d VSS sky130_fd_pr__res_high_po w=1 l=20
-xr1e r1d E2 VSS sky130_fd_pr__res_high_po w=1 l=20
+xr1e r1d r1e VSS sky130_fd_pr__res_high_po w=1 l=20
+* Only the trim unit's length changes, as R1_TRIM_L in layout/charm_core.py. It
+* lowers the PTAT weight by less than one whole unit would.
+xr1t r1e E2 VSS sky130_fd_pr__res_high_po w=1 l=0.55
 
 * R2 and R3, 49 units each
 xr2a X r2a VSS charm_core_r7

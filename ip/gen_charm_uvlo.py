@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""Writes ip/charm_uvlo.spice, whose resistor strings are regular arrays of one res_high_po unit."""
+"""Writes ip/charm_uvlo.spice, whose resistor strings are regular arrays of one res_high_po unit,
+and the copy of it with the shunt loop opened that bench/uvlo_loop.sp carries."""
 import sys
 
 from pathlib import Path
 
 from spice_lines import chain, inverter, mos
 
-TARGET = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).with_name('charm_uvlo.spice'))
+HERE = Path(__file__).parent
+TARGET = sys.argv[1] if len(sys.argv) > 1 else str(HERE / 'charm_uvlo.spice')
+LOOP_BENCH = sys.argv[2] if len(sys.argv) > 2 else str(HERE.parent / 'bench' / 'uvlo_loop.sp')
 
 UNIT = 'sky130_fd_pr__res_high_po w=0.35 l=100'
 PNP = 'sky130_fd_pr__pnp_05v5_W3p40L3p40'
@@ -30,6 +33,10 @@ def string(label, top, bottom, units, first=1):
 def units(name, drain, gate, source, body, kind, w, l, count, note=''):
     return [mos(f'{name}{index}', drain, gate, source, body, kind, w, l, note if index == 1 else '')
             for index in range(1, count + 1)]
+
+
+def shunt(gate):
+    return mos('xmrshunt', 'ns', gate, 'VSS', 'VSS', 'n', 25, 20)
 
 
 lines = [
@@ -61,7 +68,7 @@ lines = [
     '* pnps conduct and the amplifier has a difference to read. Below it, both',
     '* inputs sit at D and the amplifier could hold the shunt on with D near zero.',
     mos('xmrstack', 'D', 'D', 'ns', 'VSS', 'n', 4, 2),
-    mos('xmrshunt', 'ns', 'o1r', 'VSS', 'VSS', 'n', 25, 20),
+    shunt('o1r'),
     'xcc D o1r sky130_fd_pr__cap_mim_m3_1 w=20 l=25',
     'xcd D VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50  ; 4 pF, D rises at about 0.5 V/us after enable',
     mos('xmro1off', 'o1r', 'ENB', 'VSS', 'VSS', 'n', 1, 0.5),
@@ -125,3 +132,16 @@ lines = [
 ]
 
 Path(TARGET).write_text('\n'.join(lines) + '\n')
+
+# copy for the loop bench
+# A bench cannot cut a net inside charm_uvlo, so bench/uvlo_loop.sp carries this copy, whose
+# shunt gate SG is a port apart from the amplifier output O1R. Its lines from .subckt to .ends
+# are replaced here, and the rest of the bench is left as written.
+body = lines[lines.index('.subckt charm_uvlo VDD VSS ENA ENB VBP UVOK') + 1:-1]
+copy = ['.subckt charm_uvlo_open VDD VSS ENA ENB VBP UVOK O1R SG',
+        *[shunt('SG') if line == shunt('o1r') else line for line in body if line and not line.startswith('*')],
+        '.ends charm_uvlo_open']
+bench = Path(LOOP_BENCH).read_text().split('\n')
+start = bench.index(copy[0])
+end = bench.index(copy[-1])
+Path(LOOP_BENCH).write_text('\n'.join(bench[:start] + copy + bench[end + 1:]))

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Floorplan and wiring of charm_core, written to build/gds/charm_core.gds
 import argparse
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -35,11 +36,22 @@ PNP_TIE_WIDTH = 1.7
 PNP_COLLECTOR_STUB = 0.5  # from the left end of a bottom collector strip, clear of the emitter lines
 CAP_PLATE_CLEARANCE = 1.3  # capm.2b asks 1.2 um from the bottom plate to other met3
 
-# Resistor rows. D is a dummy; the symbols are the strings below them.
+# R1 ends in one short unit, a step of the PTAT weight finer than a whole unit,
+# so its length is the trim (ip/charm_core.spice, xr1t). Magic's DRC passes
+# 0.51 um and refuses 0.50 um (P+ poly.1a), above the kit's 0.5 um minimum.
+R1_TRIM_L = 0.55
+SCHEMATIC = Path(__file__).resolve().parent.parent / "ip" / "charm_core.spice"
+
+# Resistor rows. D is a dummy; the symbols are the strings below them, and a
+# lower-case symbol is its string's short trim unit.
 DEGENERATION_ROW = ("D XYOCBC CBCOYX XYOCBC CBCOYX XYOCBC "
                     "CBCOYX XYOCBC CBCOYX XYOCBC CBCOYX D")
-CORE_ROW = ("D ABABABABAB ABABABABAB C ABABABABAB ABABABABAB C ABABABAB "
-            "ACB ABABABAB C ABABABABAB ABABABABAB C ABABABABAB ABABABABAB D")
+# R2 (A) and R3 (B) in ABBA groups, R1 (C) symmetric about the centre unit, so
+# all three share one centroid. Each string has an odd count, so the lone A
+# left of the centre is balanced by the swapped pair BABA on its right. The
+# trim unit sits beyond the right dummy, which keeps the long units' ends alike.
+CORE_ROW = ("D ABBA ABBA ABBA ABBA ABBA C ABBA ABBA ABBA ABBA ABBA C ABBA ABBA "
+            "ACB BABA ABBA C ABBA ABBA ABBA ABBA ABBA C ABBA ABBA ABBA ABBA ABBA D c")
 COPY_ROW = ("D MMMSMMMM MMMSMMMM MMMSMMMM MMMSMMMM MMMSMMMM MMMSMMMM "
             "MMMSMMMM MMMSMMMM MMMSMMMM MMMSMMMM MMMSMMMM MMMSMMMM D")
 
@@ -54,15 +66,20 @@ DEGENERATION_STRINGS = {
 CORE_STRINGS = {
     "A": ("X", "VSS", "top"),  # R2
     "B": ("Y", "VSS", "top"),  # R3
-    "C": ("Y", "E2", "bottom"),  # R1
+    "C": ("Y", "E2", "top"),  # R1, the trim unit last
 }
 COPY_STRINGS = {
     "M": ("VM", "VSS", "top"),  # RM
     "S": ("VCMP", "E3", "top"),  # R6
 }
 
-# Mirror legs and their cascodes, one column each; B is the replica leg.
-MIRROR_ROW = "D X Y O B C O Y X D"
+# Mirror legs and their cascodes, one column each; B is the replica leg. The
+# copy runs at half the leg current in two half-width units, so that B and both
+# halves of C sit on the centroid of the X, Y and O legs.
+MIRROR_ROW = "D X Y O C B C O Y X D"
+MIRROR_SIZE = (14, 14)
+CASCODE_SIZE = (16, 4)
+HALF_UNITS = {"C"}  # w/2 for the mirror unit and its cascode
 CASCODE_NETS = {"X": ("mx", "X"), "Y": ("my", "Y"), "O": ("mo", "IOUT"), "C": ("mc", "VM")}
 MIRROR_SOURCES = {"X": "sx", "Y": "sy", "O": "so", "C": "sc", "B": "sb"}
 
@@ -123,7 +140,7 @@ CHANNELS = {
                "VBPC", "VDD"]),
     "lower": (["VDD", "ctail", "sb"], ["nb", "VBPC", "VBN", "cna", "cout", "ENB", "buf", "OKH"]),
     "core": (["X", "E2", "E3", "VSS"], ["A", "B", "C", "X", "Y", "E2", "VSS"]),
-    "middle": (["A", "B", "C", "VSS", "Y"], ["M", "S", "VM", "VSS", "VCMP", "E3"]),
+    "middle": (["A", "B", "C", "VSS"], ["M", "S", "VM", "VSS", "VCMP", "E3"]),
     "bottom": (["M", "S", "VSS"], []),
 }
 
@@ -275,18 +292,23 @@ class Channel:
                 wiring.horizontal(MET2, y, x0 - half_pad, x1 + half_pad, nm(LANE_WIDTH))
 
 
-def resistor_row(top, cell, pattern, x0, y0):
-    """Units left to right as the pattern reads, spaces ignored; returns (symbol, unit) pairs."""
+def resistor_row(top, cell, pattern, x0, y0, trim=None):
+    """Units left to right as the pattern reads, spaces ignored; returns (symbol, unit) pairs.
+
+    A lower-case symbol takes the trim cell, on the row's bottom edge, and joins
+    the string of its upper-case symbol.
+    """
     row = []
     for index, symbol in enumerate(pattern.replace(" ", "")):
-        row.append((symbol, Placed(top, cell, x0 + index * nm(RES_PITCH), y0)))
+        unit_cell = trim if symbol.islower() else cell
+        row.append((symbol, Placed(top, unit_cell, x0 + index * nm(RES_PITCH), y0)))
     return row
 
 
 def string_links(row, strings, above, below):
     """Serpentine each string through its units; lanes named by symbol carry the links."""
     for symbol, (start_net, end_net, start_side) in strings.items():
-        chain = [unit for unit_symbol, unit in row if unit_symbol == symbol]
+        chain = [unit for unit_symbol, unit in row if unit_symbol.upper() == symbol]
         side = start_side
         terminal = {"top": "B", "bottom": "A"}
         channel = {"top": above, "bottom": below}
@@ -342,6 +364,21 @@ def mos_drops(placed, above, below):
             below.drop(strip_end(unit, upward=False), "VSS")
 
 
+def check_trim():
+    """Refuse a trim length that differs from the schematic's.
+
+    LVS merges R1 in series and allows 1%, so it passes a trim unit up to about
+    1 um off.
+    """
+    for line in SCHEMATIC.read_text().splitlines():
+        if line.startswith("xr1t "):
+            length = float(re.search(r"\bl=([0-9.]+)", line).group(1))
+            if abs(length - R1_TRIM_L) > 1e-6:
+                raise ValueError(f"R1_TRIM_L = {R1_TRIM_L} um, but xr1t has l = {length} um")
+            return
+    raise ValueError(f"{SCHEMATIC} has no trim unit xr1t")
+
+
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -352,16 +389,19 @@ def build(path):
     # unit devices
     res20 = units.res_high_po(layout, 20.0)
     res40 = units.res_high_po(layout, 40.0)
+    res_trim = units.res_high_po(layout, R1_TRIM_L)
     pnp = units.pnp_05v5_W3p40L3p40(layout)
-    mirror = units.pfet_g5v0d10v5(layout, 14, 14)
-    cascode = units.pfet_g5v0d10v5(layout, 16, 4)
+    mirror = units.pfet_g5v0d10v5(layout, *MIRROR_SIZE)
+    cascode = units.pfet_g5v0d10v5(layout, *CASCODE_SIZE)
+    half_mirror = units.pfet_g5v0d10v5(layout, MIRROR_SIZE[0] / 2, MIRROR_SIZE[1])
+    half_cascode = units.pfet_g5v0d10v5(layout, CASCODE_SIZE[0] / 2, CASCODE_SIZE[1])
     cap = units.cap_mim_m3_1(layout, 32, 32)
 
     # rows from the bottom up
     y = channels["bottom"].place(0)
     copy_row = resistor_row(top, res20, COPY_ROW, 0, y)
     y = channels["middle"].place(copy_row[0][1].box.top)
-    core_row = resistor_row(top, res20, CORE_ROW, 0, y)
+    core_row = resistor_row(top, res20, CORE_ROW, 0, y, trim=res_trim)
     y = channels["core"].place(core_row[0][1].box.top)
 
     # analog row: small devices stacked on the left, pnp array on the right
@@ -386,7 +426,12 @@ def build(path):
     analog_top = max(pnp_top, max(unit.box.top for unit, *_ in upper.values()))
     y = channels["cascode"].place(analog_top)
 
-    # cascode and mirror rows, each cascode under its mirror's drain
+    # cascode and mirror rows, each cascode under its mirror's drain; half
+    # units keep the full units' columns and bottom edges, so only their
+    # sources lie lower
+    for small, large in ((half_mirror, mirror), (half_cascode, cascode)):
+        if units.outline(small).width() != units.outline(large).width():
+            raise ValueError(f"{small.name} and {large.name} differ in width")
     mirror_pitch = nm(units.outline(mirror).width() + MOS_GAP)
     mirror_drain = units.pins(mirror)["D"][1].center().x
     cascode_source = units.pins(cascode)["S"][1].center().x
@@ -398,8 +443,11 @@ def build(path):
     mirrors = []
     for index, symbol in enumerate(legs):
         x = index * mirror_pitch
-        mirrors.append((symbol, Placed(top, mirror, x, mirror_y, flip=True)))
-        cascodes.append((symbol, Placed(top, cascode, x + cascode_offset, y, flip=True)))
+        half = symbol in HALF_UNITS
+        mirror_cell = half_mirror if half else mirror
+        cascode_cell = half_cascode if half else cascode
+        mirrors.append((symbol, Placed(top, mirror_cell, x, mirror_y, flip=True)))
+        cascodes.append((symbol, Placed(top, cascode_cell, x + cascode_offset, y, flip=True)))
     channels["mirror"].place(y + cascode_height)
     y = channels["degeneration"].place(mirror_y + mirror.bbox().height())
     degeneration_row = resistor_row(top, res40, DEGENERATION_ROW, 0, y)
@@ -569,6 +617,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw charm_core and write its GDS.")
     parser.add_argument("--out", type=Path, default=Path("build/gds/charm_core.gds"))
     args = parser.parse_args()
+    check_trim()
     layout = build(args.out)
     box = layout.top_cell().dbbox()
     print(f"{args.out}: charm_core, {box.width():.1f} x {box.height():.1f} um")

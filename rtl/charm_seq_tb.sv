@@ -2,11 +2,13 @@
 
 `timescale 1ns / 1ps
 
-// Checks READY in every cycle against the windows of the specification. The
-// condition (rst_n, EN and OK all high) is watched asynchronously, so a dip
-// between two clock edges still restarts the expected count.
+// Checks READY in every cycle against the count of clock edges since rst_n, EN
+// and OK were last all high, and checks it low FALL_LIMIT after every fall of
+// any of the three. The condition is watched asynchronously, so a dip between
+// two clock edges still restarts the expected count.
 module ready_check #(
-    parameter int COUNT = 64
+    parameter int  COUNT = 64,
+    parameter real FALL_LIMIT = 2.0
 ) (
     input logic clk,
     input logic rst_n,
@@ -16,38 +18,42 @@ module ready_check #(
 );
 
   localparam int LATENCY = COUNT + 2;  // two synchroniser flops
-  localparam int FALL_WINDOW = 3;
 
   logic good;
   int   since_good = 0;
-  int   since_fall = 0;
   int   failures = 0;
   int   samples = 0;
+  int   falls = 0;
 
   assign good = rst_n & en & ok;
 
-  // restart both counts on any fall, however short
-  always @(negedge good) begin
-    since_good = 0;
-    since_fall = 0;
-  end
+  // restart the count on any fall, however short
+  always @(negedge good) since_good = 0;
 
-  always @(posedge clk) begin
-    if (good === 1'b1) since_good++;
-    if (since_fall < FALL_WINDOW) since_fall++;
-  end
+  always @(posedge clk) if (good === 1'b1) since_good++;
 
-  // sample mid-cycle, away from the stimulus and the flops
+  // sample mid-cycle, away from the flops
   always @(negedge clk) begin
     samples++;
-    if (rst_n !== 1'b1) begin
-      if (ready !== 1'b0) fail("READY not low in reset");
-    end else if (since_fall < FALL_WINDOW) begin
-      if ($isunknown(ready)) fail("READY unknown");
-    end else if (ready !== (since_good >= LATENCY)) begin
+    if (ready !== (since_good >= LATENCY))
       fail($sformatf("READY = %b after %0d cycles of OK", ready, since_good));
-    end
   end
+
+  // READY low shortly after every input fall, with or without a clock edge
+  always @(negedge rst_n) if ($time > 0) check_fall("rst_n");
+  always @(negedge en) if ($time > 0) check_fall("EN");
+  always @(negedge ok) if ($time > 0) check_fall("OK");
+
+  task automatic check_fall(input string source);
+    fork
+      begin
+        #(FALL_LIMIT);
+        falls++;
+        if (ready !== 1'b0)
+          fail($sformatf("READY = %b %0.1f ns after %s fell", ready, FALL_LIMIT, source));
+      end
+    join_none
+  endtask
 
   function automatic void fail(input string what);
     failures++;
@@ -67,8 +73,11 @@ module charm_seq_tb;
   localparam real WAKE = 23417.0;
   localparam real SHUTDOWN = 140.0;
 
-  // stimulus this close to a clock edge would make the expected count ambiguous
-  localparam int GUARD = 40;
+  // An input edge this close to a clock edge would make the expected count
+  // depend on the order of events, so the bench refuses it. NEAR is the
+  // distance of the near-edge cases, just outside the guard.
+  localparam real GUARD = 1.0;
+  localparam real NEAR = 2.0;
 
   logic  clk = 1'b0;
   logic  rst_n = 1'b0;
@@ -119,13 +128,13 @@ module charm_seq_tb;
       .ready(ready_short)
   );
 
-  // stimulus guard
+  // stimulus guard, against both clock edges
   always @(rst_n or en or ok) begin
-    longint phase;
-    phase = $time % longint'(PERIOD / 2);
-    if ($time > 0 && (phase < GUARD || phase > PERIOD / 2 - GUARD)) begin
+    real phase;
+    phase = $realtime - PERIOD / 2 * $floor($realtime / (PERIOD / 2));
+    if ($realtime > 0 && (phase < GUARD || phase > PERIOD / 2 - GUARD)) begin
       failures++;
-      $display("%t bench: input edge within %0d ns of a clock edge (case %s)", $realtime, GUARD,
+      $display("%t bench: input edge within %0.1f ns of a clock edge (case %s)", $realtime, GUARD,
                case_name);
     end
   end
@@ -151,6 +160,27 @@ module charm_seq_tb;
   task automatic dip(input real width);
     ok = 1'b0;
     #(width) ok = 1'b1;
+  endtask
+
+  // one input low for a while, the others held high
+  localparam int SOURCES = 3;
+
+  function automatic string source_name(input int source);
+    case (source)
+      0: return "OK";
+      1: return "EN";
+      default: return "rst_n";
+    endcase
+  endfunction
+
+  task automatic low_pulse(input int source, input real width);
+    case (source)
+      0: ok = 1'b0;
+      1: en = 1'b0;
+      default: rst_n = 1'b0;
+    endcase
+    #(width);
+    {rst_n, en, ok} = 3'b111;
   endtask
 
   task automatic after_edges(input int edges, input real offset);
@@ -192,7 +222,23 @@ module charm_seq_tb;
     #(width - 1) rst_n = 1'b1;
   endtask
 
+  // Start of a low pulse, after a rising clock edge: eight phases across the
+  // period, just after the edge, and ending or starting just before the next.
+  localparam int PHASES = 11;
+
+  function automatic real phase_of(input int index, input real width);
+    if (index < 8) return (index + 0.5) * PERIOD / 8;
+    case (index)
+      8: return NEAR;
+      9: return PERIOD - NEAR - width;
+      default: return PERIOD - NEAR;
+    endcase
+  endfunction
+
   localparam int SETTLE = LONG + 10;
+
+  real width;
+  real offset;
 
   initial begin
     $timeformat(-6, 3, " us", 12);
@@ -205,15 +251,19 @@ module charm_seq_tb;
     power_up();
     expect_rise(SETTLE);
 
-    case_name = "dip of 50 ns";
-    after_edges(5, 300);
-    dip(50);
-    expect_rise(SETTLE);
-
-    case_name = "dip of 5 ns";
-    after_edges(5, 300);
-    dip(5);
-    expect_rise(SETTLE);
+    // every input low for 5 and 50 ns at each phase, from READY high
+    for (int source = 0; source < SOURCES; source++)
+      for (int pass = 0; pass < 2; pass++)
+        for (int index = 0; index < PHASES; index++) begin
+          width  = pass ? 50.0 : 5.0;
+          offset = phase_of(index, width);
+          case_name = $sformatf("%s low for %0.0f ns from %0.1f ns after an edge",
+                                source_name(source), width, offset);
+          after_edges(5, offset);
+          check(ready_long === 1'b1 && ready_short === 1'b1, "READY not high before the pulse");
+          low_pulse(source, width);
+          expect_rise(SETTLE);
+        end
 
     case_name = "EN toggled";
     after_edges(5, 200);
@@ -278,6 +328,8 @@ module charm_seq_tb;
     after_edges(5, 0);
     check(check_long.samples > 10 * LONG && check_short.samples > 10 * LONG,
           "cycle checker did not run");
+    check(check_long.falls >= SOURCES * 2 * PHASES && check_short.falls >= SOURCES * 2 * PHASES,
+          "fall checker did not run");
     $display("failures = %0d", failures + check_long.failures + check_short.failures);
     $finish;
   end

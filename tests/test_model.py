@@ -4,14 +4,17 @@ import math
 import pytest
 
 from charm import model, model_bench, model_records
-from charm.model import (ModelError, Parameters, UnitDevices, density_at, integrated_noise,
-                         margins, resistor_share, solve_core, thermal_voltage, worst_deviation)
+from charm.model import (CurvatureLift, ModelError, Parameters, UnitDevices, density_at,
+                         integrated_noise, margins, resistor_share, solve_core, thermal_voltage,
+                         worst_deviation)
 from charm.waveform import WaveformError, read_values
 from wrdata import CASES, write_table
 
 MODEL_CASES = CASES / "model"
 R_UNIT = 7000.0
 I_REF = 1e-6
+R1_TRIM = 550.0
+R4_TRIM = 640.0
 
 
 # ideal pnp: VBE(I) = V0(T) + VT ln(I / 1 uA), with V0 a straight line in T
@@ -129,6 +132,67 @@ def test_out_mismatch_scales_vref():
                                                                      rel=1e-12)
 
 
+def test_trim_units_join_r1_and_r4():
+    # I1 = VT ln 8 / (5 R + t1), VREF = 3 (16 R + t4) (VX / R2 + I1)
+    unit = ideal_unit(27)
+    trimmed = UnitDevices(27, unit.currents, unit.vbe_one, unit.vbe_eight, R_UNIT, R1_TRIM, R4_TRIM)
+    point = solve_core(trimmed)
+    vt = thermal_voltage(27)
+    q1 = vt * math.log(8) / (5 * R_UNIT + R1_TRIM)
+    assert point.q1_current == pytest.approx(q1, rel=1e-10)
+    vx = v0(27) + vt * math.log(q1 / I_REF)
+    assert point.vref == pytest.approx(3 * (16 * R_UNIT + R4_TRIM) * (vx / (49 * R_UNIT) + q1),
+                                       rel=1e-9)
+    assert point.vm == pytest.approx(0.5 * point.leg_current * 84 * R_UNIT, rel=1e-12)
+
+
+def test_lift_adds_to_vref_alone():
+    unit = ideal_unit(125)
+    plain, lifted = solve_core(unit), solve_core(unit, lift_current=35e-9)
+    assert lifted.vref - plain.vref == pytest.approx(35e-9 * 48 * R_UNIT, rel=1e-9)
+    assert lifted.tap(1 / 3) - plain.tap(1 / 3) == pytest.approx(35e-9 * 16 * R_UNIT, rel=1e-9)
+    assert (lifted.vm, lifted.vx, lifted.leg_current) == (plain.vm, plain.vx, plain.leg_current)
+    assert margins(lifted, 0.9) == margins(plain, 0.9)
+
+
+def test_lift_fit_recovers_an_exponential():
+    temperatures = list(model_bench.TEMPERATURES)
+    lift = CurvatureLift(temperatures, [lift_law(t) for t in temperatures])
+    assert lift.activation == pytest.approx(3100, rel=1e-9)
+    assert lift.amplitude == pytest.approx(35e-9 * math.exp(3100 / 398.15), rel=1e-9)
+    assert lift.current(60) == pytest.approx(lift_law(60), rel=1e-9)
+
+
+def test_lift_fit_of_a_noisy_run():
+    # 2% up and down on alternate points leaves the fit within 2% of the hot current
+    temperatures = list(model_bench.TEMPERATURES)
+    run = [lift_law(t) * (1.02 if index % 2 else 0.98) for index, t in enumerate(temperatures)]
+    lift = CurvatureLift(temperatures, run)
+    for t in temperatures:
+        assert lift.current(t) == pytest.approx(lift_law(t), abs=0.02 * lift_law(125))
+
+
+def test_lift_fit_follows_the_hot_end():
+    # a cold end held up by leakage barely moves the fit where the lift counts
+    temperatures = list(model_bench.TEMPERATURES)
+    run = [lift_law(t) + 50e-12 for t in temperatures]
+    lift = CurvatureLift(temperatures, run)
+    assert lift.current(125) == pytest.approx(lift_law(125) + 50e-12, rel=0.005)
+
+
+@pytest.mark.parametrize("temperatures, currents, message", [
+    ([-40, 125], [1e-10, 3e-8], "at least 3"),
+    ([-40, 27, 125], [1e-10, 3e-8], "equal lists"),
+    ([-40, 27, 125], [1e-10, float("nan"), 3e-8], "not a number"),
+    ([-40, 27, 125], [-1e-12, 2e-9, 3e-8], "at -40 C is -1e-12 A"),
+    ([-40, 27, 125], [0.0, 2e-9, 3e-8], "block is off"),
+    ([-40, 27, 27], [1e-10, 2e-9, 3e-8], "repeats"),
+])
+def test_lift_fit_refuses(temperatures, currents, message):
+    with pytest.raises(ModelError, match=message):
+        CurvatureLift(temperatures, currents)
+
+
 def test_copy_and_fault_copy():
     point = solve_core(ideal_unit(27))
     assert point.vm == pytest.approx(0.5 * point.leg_current * 84 * R_UNIT, rel=1e-12)
@@ -234,14 +298,14 @@ def test_resistor_share_refuses_a_short_sum():
 def write_units(folder, temperatures=model_bench.TEMPERATURES):
     names = ["temp-sweep"]
     names += [f"{kind}_{index}" for index in range(len(model.CURRENT_GRID)) for kind in ("one", "eight")]
-    names.append("i(vunit)")
+    names += ["i(vunit)", "i(vtrim1)", "i(vtrim4)"]
     rows = []
     for temperature in temperatures:
         unit = ideal_unit(temperature, R_UNIT * (1 + 1e-3 * (temperature - 27)))
         row = [temperature]
         for one, eight in zip(unit.vbe_one, unit.vbe_eight):
             row += [one, eight]
-        rows.append(row + [-1 / unit.r_unit])
+        rows.append(row + [-1 / unit.r_unit, -1 / R1_TRIM, -1 / R4_TRIM])
     write_table(folder / "units_sweep.txt", names, [row for row in rows if row[0] != 27])
     write_table(folder / "units_room.txt", names, [row for row in rows if row[0] == 27])
 
@@ -252,6 +316,15 @@ def test_read_units(tmp_path):
     assert [unit.temperature for unit in units] == list(model_bench.TEMPERATURES)
     assert units[0].r_unit == pytest.approx(R_UNIT * (1 - 0.067), rel=1e-6)
     assert units[0].vbe(1e-6) == pytest.approx(v0(-40), abs=1e-6)
+
+
+def test_read_units_trims(tmp_path):
+    write_units(tmp_path)
+    unit = model_bench.read_units(tmp_path)[0]
+    assert unit.r1_trim == pytest.approx(R1_TRIM, rel=1e-6)
+    assert unit.r4_trim == pytest.approx(R4_TRIM, rel=1e-6)
+    assert unit.r1() == pytest.approx(5 * unit.r_unit + unit.r1_trim, rel=1e-12)
+    assert unit.r4() == pytest.approx(48 * unit.r_unit + 3 * unit.r4_trim, rel=1e-12)
 
 
 def test_read_units_missing(tmp_path):
@@ -283,6 +356,82 @@ def test_read_units_without_a_column(tmp_path):
     path.write_text(path.read_text().replace("eight_30", "eight_3O"))
     with pytest.raises(WaveformError, match="no column 'eight_30'"):
         model_bench.read_units(tmp_path)
+
+
+def write_curv(folder, temperatures=model_bench.TEMPERATURES, leg=3.6e-6):
+    names = ["temp-sweep", "i(vlift)", "i(viout)"]
+    rows = [[t, lift_law(t), leg] for t in temperatures]
+    write_table(folder / "curv_sweep.txt", names, [row for row in rows if row[0] != 27])
+    write_table(folder / "curv_room.txt", names, [row for row in rows if row[0] == 27])
+
+
+def test_read_curv(tmp_path):
+    write_curv(tmp_path)
+    currents = model_bench.read_curv(tmp_path)
+    assert list(currents) == list(model_bench.TEMPERATURES)
+    assert currents[125.0] == pytest.approx(35e-9, rel=1e-6)
+
+
+def test_read_curv_missing(tmp_path):
+    write_curv(tmp_path)
+    (tmp_path / "curv_sweep.txt").unlink()
+    with pytest.raises(WaveformError, match="curv_sweep.txt: no such file"):
+        model_bench.read_curv(tmp_path)
+
+
+def test_read_curv_garbled(tmp_path):
+    write_curv(tmp_path)
+    path = tmp_path / "curv_sweep.txt"
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace("e-", "e-O", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="curv_sweep.txt:4: .* is not a number"):
+        model_bench.read_curv(tmp_path)
+
+
+def test_read_curv_without_the_lift(tmp_path):
+    write_curv(tmp_path)
+    path = tmp_path / "curv_room.txt"
+    path.write_text(path.read_text().replace("i(vlift)", "i(vlft)"))
+    with pytest.raises(WaveformError, match="no column 'i\\(vlift\\)'"):
+        model_bench.read_curv(tmp_path)
+
+
+def test_read_curv_refuses_a_core_out_of_its_state(tmp_path):
+    write_curv(tmp_path, leg=20e-9)
+    with pytest.raises(WaveformError, match="not in its normal state"):
+        model_bench.read_curv(tmp_path)
+
+
+NETLIST = """.subckt charm_core VDD VSS
+xr1e r1d r1e VSS sky130_fd_pr__res_high_po w=1 l=20
+xr1t r1e E2 VSS sky130_fd_pr__res_high_po w=1 l=0.55
+xdeg a b VSS charm_core_rdeg
+.ends charm_core
+.subckt charm_core_rdeg a b VSS
+xu1 a b VSS sky130_fd_pr__res_high_po w=1 l=40
+.ends charm_core_rdeg
+.subckt charm_out VDD VSS
+xrupper16 upper_15 upper_trim VSS sky130_fd_pr__res_high_po w=1 l=20
+xruppert upper_trim tap_mid VSS sky130_fd_pr__res_high_po w=1 l=0.9
+X12 middle_trim tap_low VSS sky130_fd_pr__res_high_po w=1 l=0.9
+X13 lower_trim VSS VSS sky130_fd_pr__res_high_po w=1 l=9.0e-01
+.ends charm_out
+"""
+
+
+def test_trim_lengths(tmp_path):
+    assert model_bench.trim_lengths(NETLIST, "charm_core") == [0.55]
+    assert model_bench.trim_lengths(NETLIST, "charm_out") == [0.9, 0.9, 0.9]
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    model_bench.check_trims(path)
+    path.write_text(NETLIST.replace("l=0.55", "l=1.5"))
+    with pytest.raises(WaveformError, match="charm_core in .* l = 1.5 um, while the model runs 0.55"):
+        model_bench.check_trims(path)
+    path.write_text(NETLIST.replace("charm_out", "charm_output"))
+    with pytest.raises(WaveformError, match="no subcircuit charm_out"):
+        model_bench.check_trims(path)
 
 
 def test_read_ea_garbled():
@@ -327,6 +476,11 @@ def test_environment_refuses(monkeypatch):
 
 # parameters and records
 
+def lift_law(temperature):
+    # A exp(-B / T) with B = 3100 K, 35 nA at 125 C
+    return 35e-9 * math.exp(-3100 / (temperature + 273.15) + 3100 / 398.15)
+
+
 def ideal_parameters(ea_sigma=0.0, comparator_sigma=0.0, vcmp_sigma=0.0):
     temperatures = list(model_bench.TEMPERATURES)
     units = [ideal_unit(t) for t in temperatures]
@@ -336,7 +490,11 @@ def ideal_parameters(ea_sigma=0.0, comparator_sigma=0.0, vcmp_sigma=0.0):
     return Parameters(
         corner="tt", vdd=3.3, temperatures=temperatures, currents=list(model.CURRENT_GRID),
         vbe_one=[unit.vbe_one for unit in units], vbe_eight=[unit.vbe_eight for unit in units],
-        r_unit=[R_UNIT] * len(temperatures), ea_offset=[0.0] * len(temperatures),
+        r_unit=[R_UNIT] * len(temperatures), r1_trim=[0.0] * len(temperatures),
+        r4_trim=[0.0] * len(temperatures),
+        # a lift far too small to move VREF, so that the hand figures hold
+        curv_current=[1e-9 * lift_law(t) for t in temperatures],
+        ea_offset=[0.0] * len(temperatures),
         bias_current=[0.7e-6] * len(temperatures), ends=ends, comparator_offset=[0.0, 0.0],
         seeds=list(range(1, 8)),
         ea_offset_seeds=[[ea_sigma * scale * value for value in spread] for _ in temperatures],
@@ -373,6 +531,28 @@ def test_parameters_missing_field(tmp_path):
     del fields["vcmp_seeds"]
     path.write_text(json.dumps(fields))
     with pytest.raises(ModelError, match="lack vcmp_seeds"):
+        Parameters.load(path)
+
+
+def test_parameters_carry_the_lift(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    ideal_parameters().save(path)
+    fields = json.loads(path.read_text())
+    fields["curv_current"] = [lift_law(t) for t in fields["temperatures"]]
+    path.write_text(json.dumps(fields))
+    parameters = Parameters.load(path)
+    point = parameters.core(125)
+    assert point.lift_current == pytest.approx(35e-9, rel=1e-9)
+    assert point.vref == pytest.approx(hand_vref(125) + 35e-9 * 48 * R_UNIT, rel=1e-9)
+
+
+def test_parameters_refuse_a_short_lift(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    ideal_parameters().save(path)
+    fields = json.loads(path.read_text())
+    fields["curv_current"].pop()
+    path.write_text(json.dumps(fields))
+    with pytest.raises(ModelError, match="curv_current has 12 entries for 13 temperatures"):
         Parameters.load(path)
 
 

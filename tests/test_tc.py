@@ -79,10 +79,18 @@ def test_tc_figures_case():
 def test_main(capsys):
     assert tc.main(["--dir", str(CASES / "tc")]) == 0
     lines = figure_lines(capsys.readouterr().out)
-    assert [name for name, _ in lines] == ["tc_ppm", "vref_27c_v", "vref_min_v", "vref_max_v"]
+    assert [name for name, _ in lines] == ["tc_ppm", "vref_27c_v", "vref_min_v", "vref_max_v",
+                                           "tc_plain_ppm", "vref_plain_27c_v",
+                                           "lift_27c_mv", "lift_125c_mv"]
     assert lines[0][1] == pytest.approx(3.64904, abs=6e-5)
-    assert [number for _, number in lines[1:]] == pytest.approx(
+    assert [number for _, number in lines[1:4]] == pytest.approx(
         [1.1999825, 1.1992775, 1.2], abs=1e-7)
+
+    # plain case: 1.2 V less 4e-7 V/C2 about 15 C, so 4.84 mV below the peak at 125 C
+    assert lines[4][1] == pytest.approx(4.84e-3 / (1.19994 * 165) * 1e6, abs=6e-5)
+    assert lines[5][1] == pytest.approx(1.19994, abs=1e-7)
+    assert lines[6][1] == pytest.approx(0.0425, abs=1e-4)
+    assert lines[7][1] == pytest.approx(4.1175, abs=1e-4)
 
 
 def test_main_signoff_dir(monkeypatch, capsys):
@@ -100,6 +108,18 @@ def refused(tmp_path, capsys, message):
 
 def test_main_missing(tmp_path, capsys):
     refused(tmp_path, capsys, "tc.txt: no such file")
+
+
+def test_main_missing_plain(tmp_path, capsys):
+    (tmp_path / "tc.txt").write_text((CASES / "tc" / "tc.txt").read_text())
+    refused(tmp_path, capsys, "tc_plain.txt: no such file")
+
+
+def test_main_plain_other_temperatures(tmp_path, capsys):
+    (tmp_path / "tc.txt").write_text((CASES / "tc" / "tc.txt").read_text())
+    write_table(tmp_path / "tc_plain.txt", NAMES,
+                [(t + (0.2 if t == 60 else 0), 1.2) for t in GRID])
+    refused(tmp_path, capsys, "temperatures differ")
 
 
 def test_main_empty(tmp_path, capsys):

@@ -13,7 +13,8 @@ vsel1 sel1_src 0 {vdd}
 rsel1 sel1_src sel1 1k
 vsel0 sel0 0 0
 
-xdut vdd 0 vddl en sel1 sel0 vref ok charm
+rcurv vdd curv 1k
+xdut vdd 0 vddl en sel1 sel0 curv vref ok charm
 cload vref 0 10p
 
 .nodeset v(xdut.x)=0.65 v(xdut.y)=0.65 v(xdut.gate)={vdd-1.4} v(xdut.xcore.vm)=1.0

@@ -7,6 +7,7 @@ CHARM is a current-mode bandgap reference hard macro in SKY130, built only from 
                          │                 │ GATE                │
                          ├──── VBP ──────► core ─────────────────┘
                          │                 │ IOUT           │ OKH
+                         │  CURV ──► curv ─┤ (GATE, VBP)    │
                          │    SEL1:0 ──► out ──► VREF       │
                          └──── VBP ──────► uvlo ──UVOK──► lvldn ──► OK ──► charm_seq ──► READY
 ```
@@ -88,6 +89,7 @@ The `brownout` bench runs the whole macro through supply ramps of 10 us to 10 ms
 | VDDL | supply | 1.62 to 1.98 V | logic supply for EN and OK |
 | EN | in | VDDL | 1 enables, 0 powers down |
 | SEL1, SEL0 | in | VDD straps | 00 gives 0.4 V, 01 gives 0.8 V, 1x gives 1.2 V |
+| CURV | in | VDD strap | 1 adds the curvature compensation, 0 gives the plain curve |
 | VREF | out | analog | up to 10 pF, no DC load |
 | OK | out | VDDL | 1 while the start-up comparator reports the normal state and VDD is above the lockout, 0 in power-down |
 
@@ -95,7 +97,7 @@ The `brownout` bench runs the whole macro through supply ramps of 10 us to 10 ms
 
 | folder | contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block (`charm_bias`, `charm_ea`, `charm_core`, `charm_out`, `charm_uvlo`, `charm_lvlup`, `charm_lvldn`) and the top `charm`; `charm_out.spice` and `charm_uvlo.spice` are typed out by `gen_charm_out.py` and `gen_charm_uvlo.py` |
+| `ip/` | one SPICE subcircuit a block (`charm_bias`, `charm_ea`, `charm_core`, `charm_out`, `charm_curv`, `charm_uvlo`, `charm_lvlup`, `charm_lvldn`) and the top `charm`; `charm_out.spice` and `charm_uvlo.spice` are typed out by `gen_charm_out.py` and `gen_charm_uvlo.py`, which also types the lockout's copy in `bench/uvlo_loop.sp` |
 | `bench/` | ngspice decks, one a bench, with `bench/model/` for the model's block runs; `records.toml` holds the benches and corners of the make targets that are not part of CI |
 | `charm/` | Python measurement code (settling, TC, margins, headroom, brown-out, campaigns), the model and its bench, the command that runs the sequenced benches, and the plots |
 | `rtl/` | the sequencer `charm_seq.sv`, its bench and reset test with the script that runs them, and `gen_xspice.py`, which writes the gate netlist as XSPICE primitives |

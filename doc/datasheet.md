@@ -11,6 +11,7 @@ Every figure below names the run that made it. "Extracted" means the whole macro
                          │                 │ GATE                │
                          ├──── VBP ──────► core ─────────────────┘
                          │                 │ IOUT           │ OKH
+                         │  CURV ──► curv ─┤ (GATE, VBP)    │
                          │    SEL1:0 ──► out ──► VREF       │
                          └──── VBP ──────► uvlo ──UVOK──► lvldn ──► OK ──► charm_seq ──► READY
 ```
@@ -25,6 +26,7 @@ The core is a Banba cell with pnp devices at 1:8 and cascoded, source-degenerate
 | VDDL | supply | 1.62 to 1.98 V | logic supply for EN and OK |
 | EN | in | VDDL | 1 enables, 0 powers down |
 | SEL1, SEL0 | in | VDD straps | 00 gives 0.4 V, 01 gives 0.8 V, 1x gives 1.2 V |
+| CURV | in | VDD strap | 1 adds the curvature compensation, 0 gives the plain curve |
 | VREF | out | analog | up to 10 pF, no DC load |
 | OK | out | VDDL | 1 while the start-up comparator reports the normal state and VDD is above the lockout, 0 in power-down |
 

@@ -112,3 +112,35 @@ The first `d_cosim` probe raised READY after 33 clock periods instead of 66. An 
 ## The brown-out bench could not carry the Icarus sequencer
 
 In `brownout`, Icarus stopped with "time reversal in Icarus Shim VPI" at the first clock edge after OK fell on the 10 us ramp. The `d_cosim` model advances the co-simulation after each converged analog step, before the step's error check, and it cannot undo that, so a step that is rejected after a clock edge leaves Icarus ahead of ngspice. The supply edges of the brown-out events make such rejections common, and neither an event-driven clock (`d_osc` or `d_source`) nor a longer output delay on `d_cosim` stopped it. The driven analog clock of `enable` and `ramp` avoids it, because each clock edge is a breakpoint with short steps after it, but it costs about 0.1 s of CPU a clock cycle here (45 s at tt for the 395 us of the 10 us ramp event, which took 6.6 s at slow_cold without the sequencer), which would make the 10 ms ramp alone take over half an hour a corner. So `brownout` runs the sequencer as Yosys maps it to gates (`rtl/gen_xspice.py`), in ngspice's own digital primitives, which can back up with the analog step, on an event-driven 1 MHz clock. At tt the whole bench then takes 2 min 13 s.
+
+## Losing VDDL left the macro enabled
+
+With the macro enabled, VDDL and EN falling to 0 V in 1 us left ENA at VDD and the macro drawing 39.6 uA at tt, 28.2 uA at slow_cold and 60.3 uA at fast_hot (`vddl_loss`, the level-up as it was). Only `xmseton`, driven from VDDL, held the latch node `on_n` low while enabled, and nothing pulled it back up, so once VDDL went `en_l` drifted under threshold and the latch kept its state. An always-on stack of eight long PMOS (w = 0.42, l = 20 um) from VDD now pulls `on_n` up. `xmseton` overpowers it while VDDL is there, and without VDDL the latch falls into power-down and then holds itself. The stack draws 0.12 to 0.22 uA while enabled and nothing in power-down. The bench itself first showed the supply current swinging by 13 uA from point to point after ENA fell, with the default integration, for as long as the third copy's VDD ramp lasted. The deck now uses Gear integration.
+
+## The curvature lift was too soft
+
+The first `charm_curv` put the exponential device's gate 6/17 of a VBE above its reference's. At tt (`tc`, schematic) it lifted VREF by 16.6 mV at 125 C but also by 1.7 mV at 27 C, and the compensated curve rose 2.5 mV from 27 to 125 C. The step sets how steeply the current grows with temperature, so 7/17 was taken, which lifts 10.8 mV at 125 C and 0.7 mV at 27 C, with the same width ratio.
+
+## A lift that only adds cannot reach 10 ppm/C on its own
+
+With the lift alone the plain curve's cold end stays where it was, 2 mV under its peak, which is already 10 ppm/C of box. A fit of the measured lift to the plain curve at tt put the best PTAT weight 1.5 to 1.7% lower at the three corners, with the compensated TC near 6 ppm/C. R1 is five whole units, so a sixth, short unit (`xr1t`, l = 0.55 um, 558 Ohm at tt) raises it by 1.6%. Most of that unit is contact head, whose resistance does not follow the R corner, and this happens to move the best weight the same way the corners do. The lower PTAT weight took 0.7% off VREF at 27 C, so each R4 segment gained a trim unit of its own (l = 0.9 um), which gives it back at every tap. The plain curve is now 55 ppm/C at every corner, against the 60 ppm/C row, and the compensated one 6.0 to 7.3 ppm/C (`tc`, three corners, core extracted, before the sign-off run).
+
+## LVS passed a drawn trim unit of the wrong length
+
+While the trim was tuned, the layout script still drew R1's trim at l = 1.5 um when the schematic had 0.55 um, and LVS matched: R1 is merged in series and its 2.5% difference is within the tolerance. The model saw it first, 5.7 mV off on VREF. The layout script now refuses to draw when its trim length differs from the schematic's, and the model bench refuses a netlist whose trim lengths differ from the model's.
+
+## The lift settled slowly at room temperature
+
+With 0.8 pF on the output mirror's gate, VREF at the end of the 160 us `enable` window at tt still lacked the 0.7 mV of lift (start error 0.06%). At 27 C the mirror carries only a few nA, and its gate must first come down a VSG from VDD. The capacitor is now 0.2 pF, so the lift is in within the window at tt, and the disturbance under the 10 MHz square wave stayed at 10.1 mV at slow_cold (against 10.4 mV without the block).
+
+## Mismatch spreads the compensated TC
+
+Ten samples at tt (`tc`, schematic) gave a compensated TC from 6.7 to 26.0 ppm/C and a plain one from 36.5 to 59.0 ppm/C, with a sigma of about 7 ppm/C on both, while the lift itself spread by only 8% (9.3 to 11.9 mV at 125 C). The spread is the core's own PTAT-weight mismatch, from the X and Y mirror legs, R1 and the pnps, which tilts the whole curve, and no lift that depends only on temperature can take it out. About 0.2% of VREF of PTAT error moves the box by 7 ppm/C. Meeting 20 ppm/C in every sample needs a trim of the PTAT weight, or about four times the mirror and R1 area. The row stays open with its figure in `signoff/pending`.
+
+## The curvature block cost CPU in every transient
+
+One `enable` run at tt (three settings, nominal sample) took 97.8 s of CPU before the block and 105.6 s with it and the level-up's pull-up. The decks of `enable` and `ramp` ran with a print step of 20 ns, which ngspice also takes as the largest time step, and `margins` with 50 ns. At 100 ns, and with the 0.2 pF capacitor of the note above, the same `enable` run took 79 s, its settling times moved by at most 0.2 us and its READY times not at all. `ramp` at tt at 100 ns gave READY 86.5 us after the start of the ramp and a start error of 0, as the sign-off run at 2a7991a did at 20 ns. `margins` at tt went from 21.2 to 13.0 s with the same margins and a buffer trip 0.15 mV lower. All three now run at 100 ns.
+
+## The sequencer bench passed with a broken case statement
+
+A first version of the new sequencer bench switched on a string inside a task. Icarus printed "VVP ERROR: %cmp/u operand width mismatch" but kept running, exited 0, and the bench still printed `failures = 0`. The bench now switches on an integer. The constraints met a second trap: a false path from the ports to `all_registers -data_pins` also cut the recovery checks, because OpenSTA lists the asynchronous clear pins among them. Paths through a clear-to-output arc are now cut with `-through` instead, and the recovery and removal checks come out the same with OpenSTA's clear arcs on and off.
