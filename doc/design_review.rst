@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and two more cases (S1 and S2). The first-cut circuit was then reviewed with simulations (DR9 to DR15), and the plan revised for it was read once more (DR16 to DR20). The table keeps, for each finding, the failing case as found, its severity, the fix that went into the plan or the circuit, and the bench or run that covers it now. Figures for DR1 to DR8, S1 and S2 are from the first cut's schematic ``signoff run signoff/charm.toml`` in ``runs/signoff_first_cut.md``. Figures for DR9 onwards are from ``signoff run signoff/charm.toml`` at commit ebdd86b with ``charm_core`` extracted from its layout (``runs/signoff_extracted.md``), unless another run is named.
+The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and two more cases (S1 and S2). The first-cut circuit was then reviewed with simulations (DR9 to DR15), and the plan revised for it was read once more (DR16 to DR20). The built macro was reviewed with simulations again (DR21 to DR29), and the plan's steps beyond the specification by reading (CR1 to CR5). The table keeps, for each finding, the failing case as found, its severity, the fix that went into the plan or the circuit, and the bench or run that covers it now. Figures for DR1 to DR8, S1 and S2 are from the first cut's schematic ``signoff run signoff/charm.toml`` in ``runs/signoff_first_cut.md``. Figures for DR9 to DR20 are from ``signoff run signoff/charm.toml`` at commit ebdd86b with ``charm_core`` extracted from its layout (``runs/signoff_extracted.md``), unless another run is named. Figures for DR21 onwards are from the clean-clone run at commit e294209 (``runs/signoff_curvature.md``, every bench figure in ``runs/figures_e294209.txt``), with the core extracted, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
      - With EN low the comparator reads "fault", so the injector would source microamps in power-down at fast and hot, far over the 0.5 uA limit.
      - serious
      - A series switch opened by ENA in the injector path (``xis`` above ``xij`` in ``charm_core``).
-     - ``current`` at fast_hot: 0.0096 uA in power-down. The same bench prints the injector current in power-down (``injector_pd_na``).
+     - ``current`` at fast_hot: 0.0112 uA in power-down, the whole macro with the injector's switch open (``ipd_ua``, ``powerdown_current``, commit e294209). The bench no longer prints the injector's own current, so the figure covers the switch only through the macro's total.
    * - DR2
      - The comparator's output swings only up to VCMP plus one VSG, so a plain inverter on VDD could not read it at fast and hot.
      - serious
@@ -122,3 +122,73 @@ The plan was reviewed twice by reading only, which gave findings DR1 to DR8 and 
      - serious
      - Trip points from the short ``uvlo`` bench with samples. ``brownout`` runs at the nominal sample with 2000 steps an event, and the many-sample ramps are the ``brownout-campaign`` make target. With the sequencer added, ``brownout`` runs it as gates on an event-driven clock, because a driven analog clock would cost over half an hour a corner on the 10 ms ramp (design notes).
      - ``runs/signoff_extracted.md``: the spec rows took 722 s and the planted fault 310 s on 8 cores before the sequencer. ``brownout`` with the sequencer took 2 min 13 s at tt on one core. The CI time is in DR8 and the README.
+   * - DR21
+     - With the macro enabled, VDDL and EN falling to 0 V leave ENA at VDD and the macro drawing 39.6 uA at tt and up to 60 uA at fast_hot.
+     - serious
+     - An always-on stack of eight long PMOS pulls the level-up's latch toward power-down, and only the VDDL-driven input holds it enabled (design notes).
+     - ``vddl_loss`` at three corners, three events from the enabled operating point, each judged against 0.5 uA: ``vddl_off_current`` 0.0107 uA, ``vddl_step_current`` 0.0107 uA and ``no_vddl_current`` 0.0110 uA worst (fast_hot). The level-up as it was failed the first two events at every corner (39.6 uA at tt), in a scratch configuration.
+   * - DR22
+     - The lockout's bandgap shunt loop has no stability check, and its first form oscillated.
+     - serious
+     - ``bench/uvlo_loop.sp`` opens the loop at the shunt gate in a copy of the block that ``ip/gen_charm_uvlo.py`` types out, and checks that the copy holds the block's operating point and that the loop phase at 1 Hz is within 30 degrees of zero.
+     - ``uvlo_loop_pm``: 96.8 degrees worst (slow_cold), loop gain 33.7 to 47.7 dB at 1 Hz. No change to the lockout was needed.
+   * - DR23
+     - ``count`` and ``ready`` sample a flop that OK, EN or ``rst_n`` clears asynchronously, and the constraints time that path as synchronous.
+     - serious
+     - The synchroniser's last flop clears ``count`` and ``ready`` asynchronously, so READY falls within gate delays, and the clears' release is timed as recovery and removal. The reset synchroniser was folded into the OK synchroniser.
+     - ``sequencer_bench``: READY low 2 ns after every fall of OK, EN and ``rst_n``, dips of 5 and 50 ns at eleven clock phases, 0 failures; the planted fault gives failures again (``faults``, 3 of 3). ``flow``: setup 14.16 ns, hold 0.194 ns, and ``sequencer_ready_fall`` 3.81 ns. ``brownout``: READY high at most 0.39 us below the falling trip, against 0.989 us before.
+   * - DR24
+     - Figures in the documents had no committed record.
+     - minor
+     - ``python3 -m charm.figures`` (``make figures-record``) writes every figure that the benches of a sign-off run printed, by corner and sample, into ``runs/figures_COMMIT.txt``. The README and the datasheet now cite it or another record for each figure, and the cell count and other figures with no record were dropped.
+     - ``runs/figures_e294209.txt``, read against the README and the datasheet when they were rewritten.
+   * - DR25
+     - The lockout takes 10.7 uA where 2 uA were planned, and no bench gives each block's share.
+     - minor
+     - ``current`` feeds each block's VDD through an ammeter of its own, and a test holds its wiring to that of ``charm``. The documents give the shares.
+     - ``current`` at tt: core 18.7, lockout 10.7, amplifier 5.1, bias 4.2, curvature 0.78, level-down 0.79, level-up 0.19 uA, 40.8 uA in all (``runs/figures_e294209.txt``).
+   * - DR26
+     - The untrimmed spread is known at tt only, and the spread budget's lines that are over are not stated.
+     - minor
+     - ``make spread`` runs ``dc`` with 30 samples at slow_cold and fast_hot. The datasheet states the budget lines that are over.
+     - ``runs/spread.md``. The mismatch split of ``runs/mismatch_groups.md`` (commit f17151a, plain core) was not rerun.
+   * - DR27
+     - ``loop`` and ``bias`` could pass from a wrong state, and the DR1 entry cited a figure that ``current`` no longer printed.
+     - minor
+     - ``loop`` fails unless its phase at 1 Hz is within 30 degrees of zero, and prints it; ``bias`` fails unless its operating point's drop is within 30 to 400 mV (75 to 191 mV over the corners). The DR1 entry cites ``ipd_ua``.
+     - ``loop_phase_near_dc``: -15.0 to -6.5 degrees. ``bias_startup`` 0.0001% worst. Both guards were checked to fail by tightening them in scratch runs at tt.
+   * - DR28
+     - A setting change while enabled takes up to 21 us, and READY does not see it.
+     - minor
+     - The datasheet gives the settling time and says that READY does not cover a setting change.
+     - ``sel_change`` at three corners, from the enabled operating point: ``sel_settle`` 21.3 us worst (slow_cold, 0.4 to 1.2 V) against 25 us, ``sel_ok_edges`` 0.
+   * - DR29
+     - The replica and copy mirror units sat half a pitch off the legs' centroid, and the R2 and R3 centroids one pitch apart.
+     - minor
+     - Mirror row ``D X Y O C B C O Y X D`` with the copy split into two halves of w = 7 um, and R2 and R3 in ABBA groups on the centroid of R1.
+     - ``signoff run signoff/charm_core.toml``: DRC clean in both decks, LVS matched, ``core_margin_normal`` 193 mV worst. The layout script was read for the centroids.
+   * - CR1
+     - A lift that only adds, and only when hot, cannot reach 10 ppm/C if the plain curve is centred, nor with the plain weight, because the cold end stays low.
+     - serious
+     - The PTAT weight was lowered by 1.6% with a short trim unit in R1, and trim units in R4 give back VREF at 27 C; the lift is 0.75 mV at 27 C.
+     - ``tc``: 5.96 to 7.27 ppm/C with CURV high at the three corners (``tc_compensated``), 55.0 ppm/C with CURV low (``tc_plain``); ``vref_typical`` -0.062%.
+   * - CR2
+     - The model would miss ``model_vref`` by the lift.
+     - serious
+     - The model adds the curvature current, fitted as A exp(-B/T) from a run of ``charm_curv`` at the corner.
+     - ``model_vref``: 0.069 mV at tt with CURV high (0.046 and 0.071 mV at slow_cold and fast_hot, ``runs/model_records.md``, commit e294209).
+   * - CR3
+     - The lift's spread over process and mismatch was unmeasured.
+     - serious
+     - The exponential PMOS is referred to a matched PMOS on a common source, fed from the core, so its current does not follow the threshold corner.
+     - ``tc`` with 10 samples a corner: the lift at 125 C spreads from 9.5 to 12.3 mV, and over the three corners from 10.5 to 11.0 mV at the nominal sample. The compensated TC reaches 28.3 ppm/C over the samples against the project's 20 ppm/C, because mismatch tilts the core's own curve (open in ``signoff/pending``). At the nine crossings the compensated TC is 6.3 to 7.9 ppm/C and the lift at 125 C 10.5 to 10.8 mV (``runs/tc_crossings.md``, nominal sample).
+   * - CR4
+     - An exponential device whose gate cannot follow VDD at 10 MHz rectifies the supply square wave.
+     - serious
+     - The exponential pair is referred to ground through the pnp and its divider, and the output mirror is cascoded with its gate held to VDD by a capacitor.
+     - ``ripple``: 10.1 mV at slow_cold with the block on, against 10.4 mV before it, and no OK edge. ``psrr_dc`` 74.1 dB worst.
+   * - CR5
+     - The CPU baseline was the best run, and every added row and block costs CPU minutes.
+     - serious
+     - New supply-event benches start from the enabled operating point with short transients. ``enable`` and ``ramp`` run with a 100 ns step (20 ns before) and ``margins`` with 100 ns (50 ns before), after checking that their figures hold (design notes).
+     - The clean-clone ``.ci/run`` at commit e294209 with ``/usr/bin/time -v`` (``runs/ci_time.md``). One ``enable`` run at tt took 97.8 s of CPU before the curvature block and 79 s after it with the new step. The clean-clone run took 18 min 57 s and 137.3 CPU minutes.

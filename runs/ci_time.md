@@ -1,5 +1,11 @@
 # Clean-clone CI times
 
+## The run at e294209
+
+Made by `.ci/run` on a clean clone of commit e294209 (the curvature-compensated mode and the review repairs) with an empty HOME and CI=true, on 8 cores, on 2026-12-25 from 21:44:35 to 22:03:32 UTC, with nothing else of the project's running on the machine, under `/usr/bin/time -v bash .ci/run`. It exited 0 in 18 min 57 s of wall time and took 137.3 CPU minutes (8083.8 s user, 153.3 s system), against the plan's 180. pytest: 305 passed. `signoff/charm.toml`: SIGNOFF OPEN, spec rows 37 of 38 in 1023 s with the one failing row in `signoff/pending`, planted faults 3 of 3 in 99 s. `signoff/charm_core.toml`: SIGNOFF PASS. Its output is in `runs/signoff_curvature.md`.
+
+The run adds the `vddl_loss`, `uvlo_loop` and `sel_change` benches, ten samples a corner of `tc` with two sweeps each, and the curvature block in every whole-macro transient. It takes less CPU than the built macro's 157.5 minutes because `enable` and `ramp` now run with a 100 ns step (20 ns before) and `margins` with 100 ns (50 ns before), which the design notes describe. One `enable` run at tt, three settings, nominal sample, took 97.8 s of CPU at b3e727f, and 79 s with the curvature block and the new step, each timed with `/usr/bin/time` around its own `signoff sim`.
+
 ## The run at 2a7991a
 
 Made by `.ci/run` on a clean clone (`git clone /work/main /tmp/ci`) of commit 2a7991a with an empty HOME, on 8 cores, on 2026-12-25, with nothing else running on the machine. The whole of `.ci/run` took 24 min 44 s (12:45:23 to 13:10:07 UTC, read from `date` before and after), and it exited 0. The last line is SIGNOFF PASS for both configurations. The macro's spec rows took 1366 s and its three planted faults 101 s.

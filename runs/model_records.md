@@ -1,39 +1,39 @@
 # Model records
 
-Made by `make model-records` at commit d3f1521, from `signoff sim signoff/charm.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3` with the core extracted, then `python3 -m charm.model_records` on the three run folders. These are model figures, not transistor runs.
+Made by `make model-records` at commit e294209, from `signoff sim signoff/charm.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3` with the core extracted, then `python3 -m charm.model_records` on the three run folders. These are model figures, not transistor runs.
 
 ## Start-up margins
 
 | corner | temperature (C) | normal, nominal (mV) | normal, sigma (mV) | normal at 6 sigma (mV) | fault, nominal (mV) | fault, sigma (mV) | fault at 6 sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 189.2 | 7.9 | 141.9 | 165.7 | 7.5 | 120.7 |
-| tt | 125 | 424.5 | 8.6 | 373.2 | 183.2 | 8.2 | 134.0 |
-| slow_cold | -40 | 198.4 | 7.9 | 151.0 | 156.7 | 7.5 | 111.8 |
-| slow_cold | 125 | 441.1 | 8.6 | 389.7 | 166.6 | 8.2 | 117.5 |
-| fast_hot | -40 | 180.2 | 7.9 | 133.1 | 174.5 | 7.5 | 129.4 |
-| fast_hot | 125 | 405.4 | 8.5 | 354.4 | 202.4 | 8.2 | 153.4 |
+| tt | -40 | 183.1 | 8.3 | 133.5 | 166.0 | 7.9 | 118.4 |
+| tt | 125 | 414.6 | 9.0 | 360.6 | 183.7 | 8.7 | 131.7 |
+| slow_cold | -40 | 192.4 | 8.3 | 142.7 | 157.0 | 7.9 | 109.5 |
+| slow_cold | 125 | 431.2 | 9.0 | 377.2 | 167.0 | 8.7 | 115.1 |
+| fast_hot | -40 | 174.1 | 8.2 | 124.7 | 174.7 | 7.9 | 127.3 |
+| fast_hot | 125 | 395.3 | 8.9 | 341.8 | 202.9 | 8.6 | 151.2 |
 
 ## VREF spread from the EA offset
 
 | corner | temperature (C) | VREF, nominal (V) | VREF, mean (V) | sigma (%) | 3 sigma (%) |
 |---|---|---|---|---|---|
-| tt | -40 | 1.19793 | 1.19794 | 0.218 | 0.653 |
-| tt | 27 | 1.20002 | 1.19999 | 0.222 | 0.666 |
-| tt | 125 | 1.19273 | 1.19276 | 0.225 | 0.675 |
-| slow_cold | -40 | 1.19912 | 1.19912 | 0.228 | 0.684 |
-| slow_cold | 27 | 1.20118 | 1.20115 | 0.231 | 0.694 |
-| slow_cold | 125 | 1.19384 | 1.19388 | 0.233 | 0.700 |
-| fast_hot | -40 | 1.19682 | 1.19683 | 0.210 | 0.630 |
-| fast_hot | 27 | 1.19896 | 1.19893 | 0.215 | 0.644 |
-| fast_hot | 125 | 1.19176 | 1.19179 | 0.217 | 0.652 |
+| tt | -40 | 1.19843 | 1.19844 | 0.216 | 0.648 |
+| tt | 27 | 1.19927 | 1.19924 | 0.221 | 0.662 |
+| tt | 125 | 1.19919 | 1.19922 | 0.222 | 0.666 |
+| slow_cold | -40 | 1.19962 | 1.19963 | 0.226 | 0.679 |
+| slow_cold | 27 | 1.20042 | 1.20039 | 0.230 | 0.690 |
+| slow_cold | 125 | 1.20011 | 1.20015 | 0.231 | 0.692 |
+| fast_hot | -40 | 1.19730 | 1.19731 | 0.208 | 0.625 |
+| fast_hot | 27 | 1.19820 | 1.19818 | 0.213 | 0.639 |
+| fast_hot | 125 | 1.19834 | 1.19838 | 0.214 | 0.643 |
 
-Model figures from 10000 draws (random seed 1). Each sigma of the EA offset, the comparator offset and the threshold is an estimate from 12 mismatch seeds of the block runs, and the mean is the nominal sample. Margins are taken at the comparator's trip, VCMP plus its offset. The VREF spread is that of the EA offset alone, because the mirror, resistor and pnp mismatch are not drawn.
+Model figures from 10000 draws (random seed 1). Each sigma of the EA offset, the comparator offset and the threshold is an estimate from 12 mismatch seeds of the block runs, and the mean is the nominal sample. Margins are taken at the comparator's trip, VCMP plus its offset. VREF holds the curvature lift (CURV high) at its nominal value. The VREF spread is that of the EA offset alone, because the mirror, resistor, pnp and lift mismatch are not drawn.
 
 What the model bench printed:
 
 ```
-model tt: vref_dev_mv=0.0573, vref_model_m40_v=1.1979, vref_transistors_m40_v=1.1979, vref_model_27_v=1.2, vref_transistors_27_v=1.2, vref_model_125_v=1.1927, vref_transistors_125_v=1.1927, vref_model_0p4_27_v=0.4, vref_model_0p8_27_v=0.80001, leg_current_27_ua=3.6358, q1_current_27_ua=1.5831, copy_dev_mv=0.0095, threshold_dev_mv=0.0003, margin_normal_m40_mv=189.17, margin_fault_m40_mv=165.71, margin_normal_sigma_m40_mv=7.488, margin_fault_sigma_m40_mv=8.106, ea_offset_sigma_m40_mv=0.2268, comparator_offset_m40_mv=-0.374, comparator_offset_sigma_m40_mv=2.38, threshold_sigma_m40_mv=7.15, margin_normal_125_mv=424.53, margin_fault_125_mv=183.2, margin_normal_sigma_125_mv=7.868, margin_fault_sigma_125_mv=8.609, ea_offset_sigma_125_mv=0.2315, comparator_offset_125_mv=-1.916, comparator_offset_sigma_125_mv=2.077, threshold_sigma_125_mv=7.913, noise_10hz_nv=14084 and 4 more
-model slow_cold: vref_dev_mv=0.0362, vref_model_m40_v=1.1991, vref_transistors_m40_v=1.1991, vref_model_27_v=1.2012, vref_transistors_27_v=1.2012, vref_model_125_v=1.1938, vref_transistors_125_v=1.1938, vref_model_0p4_27_v=0.40039, vref_model_0p8_27_v=0.80078, leg_current_27_ua=3.2333, q1_current_27_ua=1.4069, copy_dev_mv=0.028, threshold_dev_mv=0.0003, margin_normal_m40_mv=198.37, margin_fault_m40_mv=156.71, margin_normal_sigma_m40_mv=7.482, margin_fault_sigma_m40_mv=8.077, ea_offset_sigma_m40_mv=0.238, comparator_offset_m40_mv=-0.358, comparator_offset_sigma_m40_mv=2.427, threshold_sigma_m40_mv=7.109, margin_normal_125_mv=441.1, margin_fault_125_mv=166.58, margin_normal_sigma_125_mv=7.878, margin_fault_sigma_125_mv=8.602, ea_offset_sigma_125_mv=0.2406, comparator_offset_125_mv=-1.849, comparator_offset_sigma_125_mv=2.107, threshold_sigma_125_mv=7.889, noise_10hz_nv=14422 and 4 more
-model fast_hot: vref_dev_mv=0.0581, vref_model_m40_v=1.1968, vref_transistors_m40_v=1.1968, vref_model_27_v=1.199, vref_transistors_27_v=1.199, vref_model_125_v=1.1918, vref_transistors_125_v=1.1917, vref_model_0p4_27_v=0.39965, vref_model_0p8_27_v=0.79931, leg_current_27_ua=4.2105, q1_current_27_ua=1.8346, copy_dev_mv=0.0059, threshold_dev_mv=0.0004, margin_normal_m40_mv=180.21, margin_fault_m40_mv=174.46, margin_normal_sigma_m40_mv=7.477, margin_fault_sigma_m40_mv=8.114, ea_offset_sigma_m40_mv=0.2184, comparator_offset_m40_mv=-0.761, comparator_offset_sigma_m40_mv=2.381, threshold_sigma_m40_mv=7.152, margin_normal_125_mv=405.38, margin_fault_125_mv=202.42, margin_normal_sigma_125_mv=7.794, margin_fault_sigma_125_mv=8.552, ea_offset_sigma_125_mv=0.2233, comparator_offset_125_mv=-2.396, comparator_offset_sigma_125_mv=2.059, threshold_sigma_125_mv=7.887, noise_10hz_nv=13312 and 4 more
-row model_vref, met on the schematic: 0.0581 mV (at most 2) at fast_hot; 3 values from 0.0362 to 0.0581
+model tt: vref_dev_mv=0.0692, vref_model_m40_v=1.1984, vref_transistors_m40_v=1.1984, vref_model_27_v=1.1993, vref_transistors_27_v=1.1993, vref_model_125_v=1.1992, vref_transistors_125_v=1.1991, vref_model_0p4_27_v=0.39976, vref_model_0p8_27_v=0.79951, leg_current_27_ua=3.6092, q1_current_27_ua=1.5578, lift_27_mv=0.7489, lift_125_mv=10.759, lift_fit_dev_mv=0.0136, lift_activation_k=3180.3, copy_dev_mv=1.7661, threshold_dev_mv=0.0004, margin_normal_m40_mv=183.13, margin_fault_m40_mv=165.99, margin_normal_sigma_m40_mv=6.8, margin_fault_sigma_m40_mv=7.501, ea_offset_sigma_m40_mv=0.2268, comparator_offset_m40_mv=-0.374, comparator_offset_sigma_m40_mv=3.006, threshold_sigma_m40_mv=7.373, margin_normal_125_mv=414.61, margin_fault_125_mv=183.67, margin_normal_sigma_125_mv=7.158, margin_fault_sigma_125_mv=8.031, ea_offset_sigma_125_mv=0.2315 and 8 more
+model slow_cold: vref_dev_mv=0.046, vref_model_m40_v=1.1996, vref_transistors_m40_v=1.1996, vref_model_27_v=1.2004, vref_transistors_27_v=1.2004, vref_model_125_v=1.2001, vref_transistors_125_v=1.2001, vref_model_0p4_27_v=0.40014, vref_model_0p8_27_v=0.80028, leg_current_27_ua=3.2098, q1_current_27_ua=1.3845, lift_27_mv=0.7172, lift_125_mv=10.53, lift_fit_dev_mv=0.0133, lift_activation_k=3206.7, copy_dev_mv=1.453, threshold_dev_mv=0.0004, margin_normal_m40_mv=192.37, margin_fault_m40_mv=157, margin_normal_sigma_m40_mv=6.79, margin_fault_sigma_m40_mv=7.465, ea_offset_sigma_m40_mv=0.238, comparator_offset_m40_mv=-0.358, comparator_offset_sigma_m40_mv=3.012, threshold_sigma_m40_mv=7.339, margin_normal_125_mv=431.22, margin_fault_125_mv=167.05, margin_normal_sigma_125_mv=7.175, margin_fault_sigma_125_mv=8.028, ea_offset_sigma_125_mv=0.2406 and 8 more
+model fast_hot: vref_dev_mv=0.0705, vref_model_m40_v=1.1973, vref_transistors_m40_v=1.1973, vref_model_27_v=1.1982, vref_transistors_27_v=1.1982, vref_model_125_v=1.1983, vref_transistors_125_v=1.1983, vref_model_0p4_27_v=0.3994, vref_model_0p8_27_v=0.7988, leg_current_27_ua=4.1793, q1_current_27_ua=1.8049, lift_27_mv=0.783, lift_125_mv=10.965, lift_fit_dev_mv=0.0138, lift_activation_k=3149, copy_dev_mv=2.1239, threshold_dev_mv=0.0005, margin_normal_m40_mv=174.1, margin_fault_m40_mv=174.74, margin_normal_sigma_m40_mv=6.71, margin_fault_sigma_m40_mv=7.475, ea_offset_sigma_m40_mv=0.2184, comparator_offset_m40_mv=-0.761, comparator_offset_sigma_m40_mv=2.956, threshold_sigma_m40_mv=7.366, margin_normal_125_mv=395.33, margin_fault_125_mv=202.89, margin_normal_sigma_125_mv=7.074, margin_fault_sigma_125_mv=7.962, ea_offset_sigma_125_mv=0.2233 and 8 more
+row model_vref, met on the schematic: 0.0705 mV (at most 2) at fast_hot; 3 values from 0.046 to 0.0705
 ```
