@@ -135,7 +135,7 @@ With 0.8 pF on the output mirror's gate, VREF at the end of the 160 us `enable` 
 
 ## Mismatch spreads the compensated TC
 
-Ten samples at tt (`tc`, schematic) gave a compensated TC from 6.7 to 26.0 ppm/C and a plain one from 36.5 to 59.0 ppm/C, with a sigma of about 7 ppm/C on both, while the lift itself spread by only 8% (9.3 to 11.9 mV at 125 C). The spread is the core's own PTAT-weight mismatch, from the X and Y mirror legs, R1 and the pnps, which tilts the whole curve, and no lift that depends only on temperature can take it out. About 0.2% of VREF of PTAT error moves the box by 7 ppm/C. Meeting 20 ppm/C in every sample needs a trim of the PTAT weight, or about four times the mirror and R1 area. The row stays open with its figure in `signoff/pending`.
+Ten samples at tt (`tc`, schematic) gave a compensated TC from 6.7 to 26.0 ppm/C and a plain one from 36.5 to 59.0 ppm/C, with a sigma of about 7 ppm/C on both, while the lift itself spread by only 8% (9.3 to 11.9 mV at 125 C). The spread is the core's own PTAT-weight mismatch, from the X and Y mirror legs, R1 and the pnps, which tilts the whole curve, and no lift that depends only on temperature can take it out. About 0.2% of VREF of PTAT error moves the box by 7 ppm/C. The amplifier's offset, the largest line of the spread budget, is not the cause: in a scratch deck of the loop's blocks at tt, a 1 mV source in series with the amplifier's input moved VREF by 11.5 mV but tilted it by only 0.77 uV/K, against the 9 to 10 uV/K that 0.24% of PTAT error gives by a hand estimate. The X and Y legs (0.20% sigma with their degeneration), R1 (0.11%) and the pnps (0.06%) each scale the PTAT term, and together they make that 0.24%. Meeting 20 ppm/C in every sample needs a trim of the PTAT weight, or about four times the mirror and R1 area. The row stays open with its figure in `signoff/pending`.
 
 ## The curvature block cost CPU in every transient
 
