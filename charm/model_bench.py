@@ -364,7 +364,6 @@ def report(parameters, transistors, spots, bands, resistor_share):
     for share, label in zip(model.TAP_SHARES[:2], ("0p4", "0p8")):
         add(f"vref_model_{label}_27_v = {cores[ROOM_C].tap(share):.6f}  # model, lower taps")
     add(f"leg_current_27_ua = {cores[ROOM_C].leg_current * 1e6:.4f}  # model")
-
     add(f"q1_current_27_ua = {cores[ROOM_C].q1_current * 1e6:.4f}  # model")
 
     # curvature lift, I_curv R4

@@ -41,24 +41,31 @@ def sweep(path):
     return column(table, "temp-sweep", path), column(table, "vref", path)
 
 
-def tc_figures(path):
+def sweep_figures(path):
+    """The sweep in one file with its box figures."""
     temperatures, vref = sweep(path)
     try:
-        return box_figures(temperatures, vref)
+        return temperatures, vref, box_figures(temperatures, vref)
     except WaveformError as problem:
         raise WaveformError(f"{path}: {problem}") from None
 
 
-def lift_figures(compensated_path, plain_path):
-    """VREF with CURV high less VREF with CURV low, at 27 C and at the hot end, in mV."""
-    temperatures, compensated = sweep(compensated_path)
-    plain_temperatures, plain = sweep(plain_path)
+def tc_figures(path):
+    return sweep_figures(path)[2]
+
+
+def lift_figures(compensated, plain, plain_path):
+    """VREF with CURV high less VREF with CURV low, at 27 C and at the hot end, in mV.
+
+    Each sweep is (temperatures, vref), both from the same run."""
+    temperatures, compensated_vref = compensated
+    plain_temperatures, plain_vref = plain
     if plain_temperatures != temperatures:
-        raise WaveformError(f"{plain_path}: its temperatures differ from those of {compensated_path}")
+        raise WaveformError(f"{plain_path}: its temperatures differ from those of the CURV high sweep")
     return {
-        "lift_27c_mv": (interpolate(temperatures, compensated, ROOM_C)
-                        - interpolate(temperatures, plain, ROOM_C)) * 1e3,
-        "lift_125c_mv": (compensated[-1] - plain[-1]) * 1e3,
+        "lift_27c_mv": (interpolate(temperatures, compensated_vref, ROOM_C)
+                        - interpolate(temperatures, plain_vref, ROOM_C)) * 1e3,
+        "lift_125c_mv": (compensated_vref[-1] - plain_vref[-1]) * 1e3,
     }
 
 
@@ -69,9 +76,9 @@ def main(argv=None):
 
     folder = Path(args.dir)
     try:
-        compensated = tc_figures(folder / "tc.txt")
-        plain = tc_figures(folder / "tc_plain.txt")
-        lift = lift_figures(folder / "tc.txt", folder / "tc_plain.txt")
+        *compensated_sweep, compensated = sweep_figures(folder / "tc.txt")
+        *plain_sweep, plain = sweep_figures(folder / "tc_plain.txt")
+        lift = lift_figures(compensated_sweep, plain_sweep, folder / "tc_plain.txt")
     except WaveformError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
