@@ -6,6 +6,8 @@ Made by `.ci/run` on a clean clone of commit e294209 (the curvature-compensated 
 
 The same was run on a clean clone of commit e6db3bc (the records and documents of e294209, no change to the circuit, benches or configuration) from 22:21:11 to 22:39:29 UTC: exit status 0 in 18 min 18 s and 131.9 CPU minutes (7768.9 s user, 148.1 s system), pytest 305 passed, spec rows 37 of 38 in 987 s with the same open row, planted faults 3 of 3 in 98 s, `signoff/charm_core.toml` SIGNOFF PASS. Its `values.csv` is the same as that of the run at e294209, line for line.
 
+After the review commit e09a4b6 (the `tc` post script reads each sweep once; an unused constant and a blank line removed from the model), the same was run on a clean clone of e09a4b6 from 22:42:34 to 23:00:41 UTC: exit status 0 in 18 min 7 s and 130.5 CPU minutes (7683.5 s user, 145.7 s system), pytest 305 passed, spec rows 37 of 38 in 971 s with the same open row, planted faults 3 of 3 in 101 s, `signoff/charm_core.toml` SIGNOFF PASS, and a `values.csv` the same as at e294209, line for line.
+
 The run adds the `vddl_loss`, `uvlo_loop` and `sel_change` benches, ten samples a corner of `tc` with two sweeps each, and the curvature block in every whole-macro transient. It takes less CPU than the built macro's 157.5 minutes because `enable` and `ramp` now run with a 100 ns step (20 ns before) and `margins` with 100 ns (50 ns before), which the design notes describe. One `enable` run at tt, three settings, nominal sample, took 97.8 s of CPU at b3e727f, and 79 s with the curvature block and the new step, each timed with `/usr/bin/time` around its own `signoff sim`.
 
 ## The run at 2a7991a
