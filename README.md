@@ -36,8 +36,8 @@ All figures are from `signoff run signoff/charm.toml -j 8` at commit e294209, ma
 | PSRR at 100 kHz (target) | 25 dB | 51.8 dB | slow_cold | 26.8 dB | core extracted | met |
 | loop phase margin | 50 deg | 65.2 deg | fast_hot | 15.2 deg | core extracted | met |
 | loop phase at 1 Hz (project) | within 30 deg | -15.0 deg | tt | 15.0 deg | core extracted | met |
-| VREF 3 sigma, untrimmed (stretch) | within 1.5% | -1.02% | tt, 30 samples | 0.48% | core extracted | met |
-| disturbance under 200 mV, 10 MHz on VDD (stretch) | 5 mV | 10.1 mV | slow_cold | -5.1 mV | core extracted | **not met** |
+| VREF 3 sigma, untrimmed (stretch) | within 1.5% | -1.02% | tt, 30 samples, which understate it (datasheet, untrimmed spread) | not given | core extracted | met |
+| disturbance under 200 mV, 10 MHz on VDD (stretch) | 5 mV | 10.1 mV | slow_cold, peak within the bench's 12 us window, which understates it | -5.1 mV | core extracted | **not met** at every corner |
 | supply current, VDD and VDDL | 50 uA | 40.8 uA | tt | 9.2 uA | core extracted | met |
 | power-down current | 0.5 uA | 0.0112 uA | fast_hot | 0.49 uA | core extracted | met |
 | current with VDDL and EN falling (project) | 0.5 uA | 0.0107 uA | fast_hot | 0.49 uA | core extracted | met |
@@ -170,4 +170,4 @@ The start-up campaign, the crossings of every block's bench and the brown-out ca
 
 ## Open items
 
-`signoff/pending` lists every row that still fails, and `make test` prints it. Today it holds one row. The project's row on the compensated TC over 10 mismatch samples a corner reads 28.3 ppm/C at worst (fast_hot, sample 5) against 20 ppm/C, with 7 of 30 samples over. Mismatch in the core's mirror legs, R1 and pnps tilts the whole curve, in both modes, and a lift that depends only on temperature cannot take that out (design notes). One design has been tried. Every part of the specification is built and every row of it is met. The stretch row on the supply disturbance is missed (10.1 mV against 5 mV at slow_cold), and as a stretch row it gates nothing. The enabled supply current, which the specification bounds at typical only, is 61.0 uA at fast_hot (`current`, `runs/figures_e294209.txt`). The EA's share of the VREF spread is 0.29% sigma against its 0.25% budget (`runs/mismatch_groups.md`, plain core), which no row judges, and the loop gain is 75.8 dB at slow_cold against the 80 dB that the plan budgets.
+`signoff/pending` lists every row that still fails, and `make test` prints it. Today it holds one row. The project's row on the compensated TC over 10 mismatch samples a corner reads 28.3 ppm/C at worst (fast_hot, sample 5) against 20 ppm/C, with 7 of 30 samples over. Mismatch in the core's mirror legs, R1 and pnps tilts the whole curve, in both modes, and a lift that depends only on temperature cannot take that out (design notes). One design has been tried. Every part of the specification is built and every row of it is met. The stretch row on the supply disturbance is missed at every corner. VREF keeps shifting down after the bench's 12 us window, and further with no load on VREF, so the bench's 10.1 mV at slow_cold, against 5 mV, understates it. As a stretch row it gates nothing. The enabled supply current, which the specification bounds at typical only, is 61.0 uA at fast_hot (`current`, `runs/figures_e294209.txt`). The EA's share of the VREF spread is 0.29% sigma against its 0.25% budget (`runs/mismatch_groups.md`, plain core), which no row judges, and the loop gain is 75.8 dB at slow_cold against the 80 dB that the plan budgets.

@@ -57,7 +57,7 @@ The three signed-off corners are tt (3.3 V, 27 C), slow_cold (ss devices, 2.7 V,
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | VREF error, every setting | after wake-up, nominal sample | -0.14 | -0.06 | -0.04 | % | extracted |
-| VREF 3 sigma, untrimmed | 1.2 V setting, tt, 30 samples, mean and 3 sigma | -1.02 | | 1.02 | % | extracted |
+| VREF 3 sigma, untrimmed | 1.2 V setting, tt, mean and 3 sigma of 30 samples, which understate it (see Untrimmed spread) | -1.02 | | 1.02 | % | extracted |
 | temperature coefficient, CURV high | box method, -40 to 125 C, 1.2 V setting, nominal sample | 5.96 | 6.72 | 7.27 | ppm/C | extracted |
 | temperature coefficient, CURV high | same, 10 samples a corner | 5.85 | | 28.3 | ppm/C | extracted |
 | temperature coefficient, CURV low | same, nominal sample | 54.8 | 55.0 | 55.0 | ppm/C | extracted |
@@ -65,7 +65,7 @@ The three signed-off corners are tt (3.3 V, 27 C), slow_cold (ss devices, 2.7 V,
 | curvature lift at 27 C | same | 0.72 | 0.75 | 0.78 | mV | extracted |
 | PSRR at DC | 1.2 V setting | 74.1 | 88.1 | 88.1 | dB | extracted |
 | PSRR at 100 kHz | 1.2 V setting, 10 pF | 51.8 | 68.5 | 68.5 | dB | extracted |
-| disturbance on VREF | 200 mV, 10 MHz square wave on VDD, 1 ns edges | 4.8 | 6.9 | 10.1 | mV peak | extracted |
+| disturbance on VREF | 200 mV peak to peak, 10 MHz square wave on VDD, 1 ns edges, 10 pF, peak within 12 us of its start | 4.8 | 6.9 | 10.1 | mV peak | extracted |
 | supply current, enabled | VDD and VDDL together | | 40.8 | 61.0 | uA | extracted (tt and fast_hot only) |
 | supply current, powered down | EN low | | 0.0003 | 0.0112 | uA | extracted (tt and fast_hot only) |
 | supply current with VDDL lost | three events, 40 to 50 us after each | | 0.0022 | 0.0110 | uA | extracted |
@@ -82,7 +82,7 @@ The three signed-off corners are tt (3.3 V, 27 C), slow_cold (ss devices, 2.7 V,
 | READY high below the falling trip | same events | 0.041 | 0.060 | 0.390 | us | extracted, sequencer as gates |
 | model against transistors | VREF over -40 to 125 C, tt, CURV high | | 0.069 | | mV | model and extracted |
 
-The stretch row on the supply disturbance is missed at slow_cold (10.1 mV against 5 mV). The compensated TC is 7.3 ppm/C or less at every corner for the nominal sample, but mismatch tilts the whole curve, and over 10 samples a corner it reaches 28.3 ppm/C (fast_hot, sample 5), so the project's 20 ppm/C row on the samples is open. The specification bounds the enabled supply current at typical only, and the 61.0 uA at fast_hot (3.6 V, 125 C) is given for the user's budget. The lockout loop's margin comes from the `uvlo_loop` bench, whose copy of the lockout is a schematic by nature.
+The stretch row on the supply disturbance (5 mV) is missed at every corner. VREF keeps shifting down after the bench's 12 us window, and further with no load on VREF, so the table's 4.8 to 10.1 mV understate it. The compensated TC is 7.3 ppm/C or less at every corner for the nominal sample, but mismatch tilts the whole curve, and over 10 samples a corner it reaches 28.3 ppm/C (fast_hot, sample 5), so the project's 20 ppm/C row on the samples is open. The specification bounds the enabled supply current at typical only, and the 61.0 uA at fast_hot (3.6 V, 125 C) is given for the user's budget. The lockout loop's margin comes from the `uvlo_loop` bench, whose copy of the lockout is a schematic by nature.
 
 ### Supply current by block
 
@@ -104,7 +104,7 @@ The lockout takes 10.7 uA at tt, five times what was first planned for it, and t
 
 ### Untrimmed spread
 
-Over 30 mismatch samples of `dc` (1.2 V setting, CURV high), the mean minus and plus 3 sigma of the VREF error is -1.02 to +1.02% at tt (the sign-off run), -1.07 to +1.11% at slow_cold and -1.18 to +1.07% at fast_hot (`runs/spread.md`, `make spread` at commit e294209). All three are inside the stretch row's 1.5%. The plan's spread budget, split by device group on the plain core at tt (`runs/mismatch_groups.md`, commit f17151a, schematic, not rerun since), is over on four lines: the amplifier as a whole gives 0.29% sigma against 0.25%, the X and Y mirror legs with their degeneration 0.20% against 0.20% (0.203% before rounding), R1 0.107% against 0.10%, and R2, R3 and R4 together 0.115% against 0.10%. The groups add in quadrature to 0.407% against the budget's 0.39%.
+Over 30 mismatch samples of `dc` (1.2 V setting, CURV high), the mean minus and plus 3 sigma of the VREF error is -1.02 to +1.02% at tt (the sign-off run), -1.07 to +1.11% at slow_cold and -1.18 to +1.07% at fast_hot (`runs/spread.md`, `make spread` at commit e294209). All three are inside the stretch row's 1.5%. Thirty samples fix sigma only roughly, and these came out low. The device groups below add in quadrature to 0.407% sigma at tt, about 1.2% at 3 sigma, so the stretch row holds with less margin than these ranges show, and their sum is over the plan's spread budget of 0.39%. The split by device group, on the plain core at tt (`runs/mismatch_groups.md`, commit 2a7991a, schematic, not rerun since), is over budget on four lines: the amplifier as a whole gives 0.29% sigma against 0.25%, the X and Y mirror legs with their degeneration 0.20% against 0.20% (0.203% before rounding), R1 0.107% against 0.10%, and R2, R3 and R4 together 0.115% against 0.10%.
 
 ## Curvature compensation
 
@@ -200,9 +200,9 @@ The core is drawn by `layout/charm_core.py`. The pnps form a 3 by 3 common-centr
 ## Known limits
 
 - Mismatch tilts the curve, and over 10 samples a corner the compensated TC reaches 28.3 ppm/C (fast_hot, sample 5), against the project's 20 ppm/C. The nominal sample gives 7.3 ppm/C or less at every corner.
-- The disturbance on VREF under the 200 mV, 10 MHz supply square wave is 10.1 mV at slow_cold, against the stretch target of 5 mV. OK does not move.
+- The stretch row on the disturbance under the 200 mV, 10 MHz supply square wave (5 mV) is missed at every corner. VREF keeps shifting down after the bench's 12 us window, and further with no load on VREF, so the bench's 4.8 to 10.1 mV understate it. OK does not move in that window.
 - The enabled supply current is 61.0 uA at fast_hot (3.6 V, 125 C), where the specification bounds it only at typical (40.8 uA against 50 uA).
 - The error-amplifier loop gain is 75.8 dB at slow_cold, under the 80 dB that the plan budgets, and the amplifier's share of the VREF spread is 0.29% sigma against its 0.25% budget (`runs/mismatch_groups.md`, an older record of the plain core). Both are inside every row of the specification.
-- VREF overshoots by up to 17.9% at wake-up on the 0.4 V setting at slow_cold. No row bounds it.
+- VREF overshoots by up to 17.9% at wake-up on the 0.4 V setting at slow_cold, with 10 pF at the nominal sample. Mismatch takes it to 18.9% (slow_cold, sample 8 of 10, `runs/figures_e294209.txt`), and an unloaded VREF overshoots further. No row bounds it.
 - After a setting change VREF takes up to 21.3 us to settle, and READY does not show it.
 - The noise figures are `.noise` estimates and depend on the kit's pnp flicker model.
