@@ -104,7 +104,7 @@ The lockout takes 10.7 uA at tt, five times what was first planned for it, and t
 
 ### Untrimmed spread
 
-Over 30 mismatch samples of `dc` (1.2 V setting, CURV high), the mean minus and plus 3 sigma of the VREF error is -1.02 to +1.02% at tt (the sign-off run), -1.07 to +1.11% at slow_cold and -1.18 to +1.07% at fast_hot (`runs/spread.md`, `make spread` at commit e294209). All three are inside the stretch row's 1.5%. Thirty samples fix sigma only roughly, and these came out low. The device groups below add in quadrature to 0.407% sigma at tt, about 1.2% at 3 sigma, so the stretch row holds with less margin than these ranges show, and their sum is over the plan's spread budget of 0.39%. The split by device group, on the plain core at tt (`runs/mismatch_groups.md`, commit 2a7991a, schematic, not rerun since), is over budget on four lines: the amplifier as a whole gives 0.29% sigma against 0.25%, the X and Y mirror legs with their degeneration 0.20% against 0.20% (0.203% before rounding), R1 0.107% against 0.10%, and R2, R3 and R4 together 0.115% against 0.10%.
+Over 30 mismatch samples of `dc` (1.2 V setting, CURV high), the mean minus and plus 3 sigma of the VREF error is -1.02 to +1.02% at tt (the sign-off run), -1.07 to +1.11% at slow_cold and -1.18 to +1.07% at fast_hot (`runs/spread.md`, `make spread` at commit e294209). All three are inside the stretch row's 1.5%. Thirty samples fix sigma only roughly, and these came out low. The device groups below add in quadrature to 0.407% sigma at tt, about 1.2% at 3 sigma, so the stretch row holds with less margin than these ranges show, and their sum is over the plan's spread budget of 0.39%. The split by device group, on the plain core at tt (`dc`, `runs/mismatch_groups.md`, commit 2a7991a, schematic, not rerun since), is over budget on four lines: the amplifier as a whole gives 0.29% sigma against 0.25%, the X and Y mirror legs with their degeneration 0.20% against 0.20% (0.203% before rounding), R1 0.107% against 0.10%, and R2, R3 and R4 together 0.115% against 0.10%.
 
 ## Curvature compensation
 
@@ -203,6 +203,6 @@ The core is drawn by `layout/charm_core.py`. The pnps form a 3 by 3 common-centr
 - The stretch row on the disturbance under the 200 mV, 10 MHz supply square wave (5 mV) is missed at every corner. VREF keeps shifting down after the bench's 12 us window, and further with no load on VREF, so the bench's 4.8 to 10.1 mV understate it. OK does not move in that window.
 - The enabled supply current is 61.0 uA at fast_hot (3.6 V, 125 C), where the specification bounds it only at typical (40.8 uA against 50 uA).
 - The error-amplifier loop gain is 75.8 dB at slow_cold, under the 80 dB that the plan budgets, and the amplifier's share of the VREF spread is 0.29% sigma against its 0.25% budget (`runs/mismatch_groups.md`, an older record of the plain core). Both are inside every row of the specification.
-- VREF overshoots by up to 17.9% at wake-up on the 0.4 V setting at slow_cold, with 10 pF at the nominal sample. Mismatch takes it to 18.9% (slow_cold, sample 8 of 10, `runs/figures_e294209.txt`), and an unloaded VREF overshoots further. No row bounds it.
+- VREF overshoots by up to 17.9% at wake-up on the 0.4 V setting at slow_cold, with 10 pF at the nominal sample. Mismatch takes it to 18.9% (`enable`, extracted, slow_cold, sample 8 of 10, `runs/figures_e294209.txt`), and an unloaded VREF overshoots further. No row bounds it.
 - After a setting change VREF takes up to 21.3 us to settle, and READY does not show it.
 - The noise figures are `.noise` estimates and depend on the kit's pnp flicker model.
