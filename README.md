@@ -128,7 +128,7 @@ python3 -m pip install -r requirements.txt && make wakeup
 make test
 ```
 
-`make wakeup` draws the core, compiles the sequencer, simulates the macro waking up at typical for every setting and writes `doc/wakeup.png`. `make test` runs the pytest cases, draws the core, compiles the sequencer for the benches, and then runs `signoff run`, whole, on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A row left open in `signoff/pending` makes the last line SIGNOFF OPEN, which is not signed off either. Today `signoff/pending` holds one row, the compensated TC over mismatch samples, so the last line of `signoff/charm.toml` is SIGNOFF OPEN, and that of `signoff/charm_core.toml` is SIGNOFF PASS. CI (`.ci/run`) installs what it uses and calls `make test`. On a clean clone with an empty HOME, `/usr/bin/time -v bash .ci/run` took 18 min 57 s on 8 cores and 137.3 CPU minutes at commit e294209, of which the macro's spec rows take 17 min 3 s and its three planted faults 1 min 39 s (`runs/signoff_curvature.md`, `runs/ci_time.md`). The plan allows 180 CPU minutes, so that a machine with 2 cores still finishes inside CI's 120 minutes. `runs/ci_time.md` also keeps the earlier clean-clone times. No sample count was cut.
+`make wakeup` draws the core, compiles the sequencer, simulates the macro waking up at typical for every setting and writes `doc/wakeup.png`. `make test` runs the pytest cases, draws the core, compiles the sequencer for the benches, and then runs `signoff run`, whole, on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. A row left open in `signoff/pending` makes the last line SIGNOFF OPEN, which is not signed off either. Today `signoff/pending` holds one row, the compensated TC over mismatch samples, so the last line of `signoff/charm.toml` is SIGNOFF OPEN, and that of `signoff/charm_core.toml` is SIGNOFF PASS. CI (`.ci/run`) installs what it uses and calls `make test`. On a clean clone with an empty HOME, `/usr/bin/time -v bash .ci/run` took 18 min 57 s on 8 cores and 137.3 CPU minutes at commit e294209, of which the macro's spec rows take 17 min 3 s and its three planted faults 1 min 39 s (`runs/signoff_curvature.md`, `runs/ci_time.md`). The plan allows 180 CPU minutes, so that a machine with 2 cores still finishes inside CI's 120 minutes. On a slower machine, on 2026-12-26, the same work at commit 2ab90fa took 31 min 16 s and 228.1 CPU minutes with the same figures, over that budget (`runs/ci_time.md`). `runs/ci_time.md` also keeps the earlier clean-clone times. No sample count was cut.
 
 One bench at one corner runs with `signoff sim signoff/charm.toml BENCH --corner tt`.
 

@@ -1,5 +1,18 @@
 # Clean-clone CI times
 
+## The runs at e9321a7 and 2ab90fa, on a slower machine
+
+Made by `.ci/run` on clean clones (`git clone /work/main`) with an empty HOME, on 8 cores (AMD EPYC), on 2026-12-26, with nothing else of the project's running on the machine, under `/usr/bin/time -v bash .ci/run`. Both commits change the README and the datasheet only, so every bench ran the circuit, benches and configuration of e294209.
+
+| commit | CI | wall time | CPU minutes (user, system) | spec rows | planted faults | exit status |
+|---|---|---|---|---|---|---|
+| e9321a7 | unset | 31 min 20 s | 226.4 (13349.0 s, 235.8 s) | 37 of 38 in 1691 s | 3 of 3 in 159 s | 0 |
+| 2ab90fa | `CI=true` | 31 min 16 s | 228.1 (13452.4 s, 236.6 s) | 37 of 38 in 1714 s | 3 of 3 in 137 s | 0 |
+
+In both, pytest passed 305 cases, `signoff/charm.toml` ended SIGNOFF OPEN with the one failing row in `signoff/pending` (`tc_compensated_samples`), and `signoff/charm_core.toml` ended SIGNOFF PASS. `python3 -m charm.figures` on each run's `build/signoff/charm` gave every figure of `runs/figures_e294209.txt`, line for line, below its header.
+
+Both runs are over the plan's 30 minutes of wall time and 180 CPU minutes, where the same work took 18 min 57 s and 137.3 CPU minutes at e294209. The spec rows took 1.65 to 1.68 times as long as at e294209 and the planted faults 1.4 to 1.6 times, with the same figures, so this machine is slower for each core; that was inferred from these ratios and not measured on its own. At 228 CPU minutes a 2-core machine would need about 114 minutes at full use, just inside CI's 120. Nothing was cut to bring it back under the budget.
+
 ## The run at e294209
 
 Made by `.ci/run` on a clean clone of commit e294209 (the curvature-compensated mode and the review repairs) with an empty HOME and CI=true, on 8 cores, on 2026-12-25 from 21:44:35 to 22:03:32 UTC, with nothing else of the project's running on the machine, under `/usr/bin/time -v bash .ci/run`. It exited 0 in 18 min 57 s of wall time and took 137.3 CPU minutes (8083.8 s user, 153.3 s system), against the plan's 180. pytest: 305 passed. `signoff/charm.toml`: SIGNOFF OPEN, spec rows 37 of 38 in 1023 s with the one failing row in `signoff/pending`, planted faults 3 of 3 in 99 s. `signoff/charm_core.toml`: SIGNOFF PASS. Its output is in `runs/signoff_curvature.md`.
